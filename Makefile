@@ -1,0 +1,36 @@
+SHELL := /bin/bash
+PYTHON ?= python3
+XSCHEM_CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
+NETLISTS := $(patsubst %,build/xschem/%.spice,$(XSCHEM_CELLS))
+RTL := $(wildcard rtl/*.sv)
+
+.PHONY: all netlist rtl sim test signoff clean
+
+all: netlist rtl
+
+netlist: $(NETLISTS)
+
+# xschem runs started together can drop netlists without an in-memory undo buffer
+build/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/hvn.sym xschem/hvp.sym
+	@mkdir -p build/xschem $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory' \
+	  -o build/xschem -N $*.spice $<
+	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line"; rm -f $@; exit 1; }
+
+rtl: build/rtl/ctrl.vvp
+
+build/rtl/ctrl.vvp: $(RTL)
+	@mkdir -p build/rtl
+	iverilog -g2012 -o $@ $(RTL)
+
+sim: all
+	signoff sim signoff/orcif.toml conv --corner tt
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	signoff run signoff/orcif.toml
+
+clean:
+	rm -rf build
