@@ -19,9 +19,10 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/hvn.sym xschem/hvp.sym
 
 rtl: build/rtl/ctrl.vvp
 
-build/rtl/ctrl.vvp: $(RTL)
+# d_cosim takes the first root module as its model, so the wrapper is made the only root
+build/rtl/ctrl.vvp: $(RTL) spice/ctrl_cosim.sv
 	@mkdir -p build/rtl
-	iverilog -g2012 -o $@ $(RTL)
+	iverilog -g2012 -s ctrl_cosim -o $@ $(RTL) spice/ctrl_cosim.sv
 
 sim: all
 	signoff sim signoff/orcif.toml conv --corner tt

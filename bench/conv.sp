@@ -1,12 +1,22 @@
-conv placeholder
-.include $ROOT/spice/probe.spice
-vdd vdda 0 {vdd}
-xp vdda probe
+conv: whole converter from reset, 10 nA in range 1, then 1 uA in range 2
+.include $ROOT/bench/fixture.spice
+* sensor current
+isen vrefl iin pwl(0 10n 77u 10n 77.01u 1u)
+
+* controls at VDDD levels, 1 ns edges, clock stopped, range forced
+vclk clk 0 0
+vforce force 0 {vddd}
+vfrange frange 0 pwl(0 0 77u 0 77.001u {vddd})
+vrst rst_n 0 pwl(0 {vddd} 0.5u {vddd} 0.501u 0 1.5u 0 1.501u {vddd} 78u {vddd} 78.001u 0 80u 0 80.001u {vddd})
+
+.option method=gear reltol=1e-4
 .control
 set num_threads=1
-op
-echo "root is $ROOT"
-shell env | grep -i signoff
-echo "q_err_pct = 1"
+save v(xdut.ev) v(xdut.ph) v(xdut.xflag)
+tran 2n 162u
+set wr_singlescale
+set wr_vecnames
+wrdata conv.dat v(xdut.ev) v(xdut.ph) v(xdut.xflag)
+shell sh $ROOT/bench/cpu.sh
 .endc
 .end

@@ -1,0 +1,24 @@
+* converter fixture: supplies, references through 1 kOhm, sensor, output loads
+.include $ROOT/spice/orcif.spice
+.include $ROOT/spice/core1.spice
+.include $ROOT/spice/pair2.spice
+.include $ROOT/spice/steer.spice
+.include $ROOT/spice/ctrl_cosim.spice
+
+vdda vdda 0 {vdd}
+vddd vddd 0 {vddd}
+
+vrefh refh 0 2.0
+rrefh refh vrefh 1k
+vrefl refl 0 1.0
+rrefl refl vrefl 1k
+
+* sensor: 10 pF and 100 GOhm returned to VREFL, its current source in the deck
+csen iin vrefl 10p
+rsen iin vrefl 100G
+
+xdut iin vrefh vrefl vdda vddd 0 clk rst_n force frange evt range ovr orcif
+
+cevt evt 0 10f
+crange range 0 10f
+covr ovr 0 10f

@@ -1,0 +1,90 @@
+Controller
+==========
+
+The controller is the only logic in ORCIF. It is written in synthesisable SystemVerilog (module ``ctrl`` in ``rtl/ctrl.sv``) and runs from VDDD. It toggles the ping-pong pair on every event, chooses the range from event counts taken against the 4 MHz clock, recovers the integrator from an overrange, and reports every event to the host with the range in which it was integrated.
+
+The logic has two clock domains. The event domain is clocked by the rising edge of EV itself. It holds the phase flip-flop, which drives PH, and a 6-bit Gray-coded event counter. The clock domain samples the Gray counter through two flip-flops, converts it to binary and takes the difference from the previous sample, so it learns how many events arrived in each clock period at any event rate up to 63 per clock. The clock domain never uses an edge of EV. Its only view of the EV level is a separate two-flop synchroniser that serves the overrange detector and the block on the down rule.
+
+Ports
+-----
+
+The analog side of each port is reached through the level shifters (lsdn for EV, lsup for the outputs). The third column gives the pin of the co-simulation subcircuit described below.
+
+=============== ========= =============== ===== ===================================================
+Port            IP pin    ctrl_cosim pin  Dir   Function
+=============== ========= =============== ===== ===================================================
+``clk``         CLK       CLK             in    4 MHz clock
+``rst_n``       RST_N     RST_N           in    asynchronous reset, active low
+``force_range`` FORCE     FORCE           in    holds the range at ``frange`` (the name ``force`` is reserved in SystemVerilog)
+``frange``      FRANGE    FRANGE          in    forced range, 0 for range 1
+``ev``          (inner)   EV              in    event from the discriminator, rising edge, VDDD level after lsdn
+``ph``          (inner)   PH              out   phase to drv, 0 selects capacitor a
+``rsel``        (inner)   RSEL            out   range to disc and drv, 0 for range 1
+``hold``        (inner)   HOLD            out   reset hold to drv (RST), high active
+``restore``     (inner)   RESTORE         out   restore pulse to drv (PRE), high active, one clock
+``evt``         EVT       EVT             out   one clock high per reported event
+``evt_range``   RANGE     RANGE           out   range in which the event on ``evt`` was integrated, 0 for range 1
+``ovr``         OVR       OVR             out   input above what range 2 converts
+=============== ========= =============== ===== ===================================================
+
+EVT, RANGE, OVR and RESTORE change on the rising clock edge and are sampled by the host on the next rising edge. PH follows EV without a clock, HOLD is the inverse of RST_N, and RSEL is FRANGE whenever FORCE is high, so these three act with the clock stopped.
+
+Range rules
+-----------
+
+Clocks are counted at the rising edge. The clock domain takes in an event on the third rising edge after it, behind the two synchroniser flip-flops (one edge later if the event falls within the sampling aperture). Range 1 is ``rsel`` = 0.
+
+========== ================================================================ ==========================================
+Rule       Condition                                                        Action
+========== ================================================================ ==========================================
+up         range 1, the last four complete periods total at most 20 clocks  RSEL = 1 on the edge that takes in the fifth event
+down       range 2, 625 clocks since the last event or the up-switch        RSEL = 0 on that edge
+overrange  the synchronised EV level high on four consecutive edges         up at once in range 1, OVR = 1 and one RESTORE clock in range 2
+========== ================================================================ ==========================================
+
+Periods are measured between events, each event stamped with the clock period in which it was seen. Several events seen in one clock form periods of zero, so the sum of four periods is the time from the first to the fifth event to within one clock at any event rate. A period that begins at reset, at a range change or while the range is forced is never counted, and neither is an event whose range differs from the present one.
+
+The down count restarts on every event taken in, at the up-switch, and while EV is high or RESTORE is high. It therefore restarts when EV falls after an overrange, and a normal down-switch follows 625 clocks later if no event arrives. This returns the converter to range 1 after an overrange followed by a small or zero input, where range-2 events could take 100 ms or never come.
+
+Overrange
+---------
+
+EV that stays high means that OUT did not return to the start level, for example after a reset held with current flowing or with an input above range 2. The overrange detector acts on the sixth rising edge after EV rises. In range 1 it switches up at once, which moves OUT to the range-2 start level. In range 2 it sets OVR and raises RESTORE for one clock, and drv precharges the active capacitor and swaps it back in. While EV stays high RESTORE repeats every fourth clock. In a range forced to 1, where no up-switch is allowed, the detector raises RESTORE without setting OVR.
+
+OVR clears when an event is taken in after it was set and the EV level is low again, that is when a normal period ends with an event. It also clears at a down-switch. An event that sticks again keeps OVR set throughout.
+
+Event reporting
+---------------
+
+Each event taken in is written into a queue together with its integration range, and the queue sends one event per clock on EVT with its range on RANGE. EVT rises on the third clock edge after the event when the queue is empty. Events that arrive faster than one per clock leave EVT high on consecutive clocks, so the host counts clocks with EVT high, not EVT edges. RANGE holds the range of the last reported event while EVT is low.
+
+The integration range of each event is the value that RSEL had when the event occurred. It is taken from the range register delayed by the same two clocks as the event count, or from FRANGE through its own synchroniser while FORCE is high. Events integrated in range 1 that leave the queue after an up-switch therefore still carry RANGE = 0. An event that coincides with the clock edge that changes the range may carry either range.
+
+The queue holds 64 events behind the one on EVT. A batch that finds it full loses the events that do not fit, and nothing flags the loss. Only events faster than 4 MHz fill the queue. That happens in range 1 before an up-switch, where a 20 MHz train leaves fewer than 20 events waiting, and in a range forced to 1 with an input far above the up threshold, where 40 MHz events fill the queue after about 7 clocks.
+
+Force and reset
+---------------
+
+With FORCE high, RSEL equals FRANGE through gates alone, and neither range rule acts. The clock domain follows FRANGE through a two-flop synchroniser, so when FORCE falls the range register already holds the forced range. FORCE must therefore fall while the clock runs and at least three clocks after FRANGE last changed. Released earlier, RSEL falls back to the range held before.
+
+RST_N low sets HOLD at once and clears PH, the event counter and, through the asynchronous reset of every clock-domain flip-flop, the range (range 1), EVT, RANGE, OVR and RESTORE. Every output is known as soon as RST_N is low, with or without the clock. The clock domain leaves reset on the second clock edge after RST_N rises, and events in between are counted. The VDDA-side power-on hold named in ORCIF architecture (section Controller) is not part of the controller, and HOLD follows RST_N alone.
+
+Co-simulation model
+-------------------
+
+Transistor benches run the same RTL under Icarus Verilog inside ngspice, through the ``d_cosim`` code model, as subcircuit ``ctrl_cosim`` in ``spice/ctrl_cosim.spice``::
+
+    .subckt ctrl_cosim VDDD VSS CLK RST_N FORCE FRANGE EV PH RSEL HOLD RESTORE EVT RANGE OVR XFLAG
+
+VDDD and VSS are the supply pins, the next twelve pins are those of the table above, and XFLAG is an extra output for simulation only. ``make rtl`` builds the Icarus image ``build/rtl/ctrl.vvp`` from the RTL and the simulation-only wrapper ``spice/ctrl_cosim.sv``. The deck names it as ``$ROOT/build/rtl/ctrl.vvp``, which signoff resolves for each run folder. A deck run by plain ngspice needs the path written out in full.
+
+Every input passes an ``adc_bridge`` with its threshold at half of the corner's ``vddd`` parameter and a delay of 1 ps, and carries an estimated pin and wire load of 5 fF to VSS. Every output passes a ``dac_bridge`` from 0 V to ``vddd`` with 1 ns rise and fall times. The ``d_cosim`` output delay of 1 ns stands in for the controller's path delay until the flow gives the slow-corner figure. The bridge levels follow the ``vddd`` parameter and not the voltage on the VDDD pin, so a bench must supply VDDD from ``{vddd}``.
+
+XFLAG is high while any controller output is unknown. Icarus starts every register as unknown and ``d_cosim`` passes an output that has been unknown since time zero to ngspice as 0 V without a warning. An asynchronous reset that is already low at time zero produces no edge inside Icarus, so the state stays unknown. Benches must therefore start RST_N high, pulse it low, and check that XFLAG is low after the pulse and at the end of the run.
+
+One ``ctrl_cosim`` instance and one transient analysis can be run in each ngspice process. A second instance in the same deck crashes ngspice, and a second ``tran`` after ``reset`` hangs.
+
+Verification
+------------
+
+The self-checking Icarus testbench ``tests/rtl/ctrl_tb.sv`` drives the controller with event trains and a behavioural converter whose period grows by a factor of 100 in range 2. It checks reset (every output known at once, and never unknown afterwards), the up rule at 20 and 21 clocks with long and short periods in both orders and at arbitrary phase, the range-1 event trains of 4, 7.5, 8, 8.5, 16 and 20 MHz (each must switch up within 2 us), the integration range of every reported event, the down rule at 625 clocks, overrange in both ranges, overrange followed by 40 nA, 100 pA and zero input, FORCE with the clock running and stopped, and the queue overflow. A second testbench checks the XFLAG of the wrapper. ``tests/test_ctrl.py`` builds and runs both under pytest.

@@ -1,0 +1,28 @@
+* range-1 integrator pair with its switches and the discriminator
+.subckt core1 S OUT VREFL VREFH R EV S1A S1AB S1B S1BB P1A P1AB P1B P1BB IDISC VDDA VSS
+
+* feedback capacitors, S plate on top (PLUS) for the least parasitic on S
+* 8.11 um square: 1.5 fF/um2 area plus 40 aF/um edge gives 100 fF
+xc1a a1a b1a cap_cmim w=8.11u l=8.11u
+xc1b a1b b1b cap_cmim w=8.11u l=8.11u
+
+* swap switches, dummies toward S
+xsa1 S a1a S1A S1AB VDDA VSS tg
+xsb1 OUT b1a S1A S1AB VDDA VSS tg
+xsa2 S a1b S1B S1BB VDDA VSS tg
+xsb2 OUT b1b S1B S1BB VDDA VSS tg
+
+* precharge to VREFL and VREFH, dummies toward the plates
+xpa1 a1a VREFL P1A P1AB VDDA VSS tg
+xpb1 b1a VREFH P1A P1AB VDDA VSS tg
+xpa2 a1b VREFL P1B P1BB VDDA VSS tg
+xpb2 b1b VREFH P1B P1BB VDDA VSS tg
+
+xdisc VDDA VSS OUT VREFL VREFH R EV IDISC disc
+
+* wire load estimates
+cw1 a1a VSS 2f
+cw2 a1b VSS 2f
+cw3 b1a VSS 3f
+cw4 b1b VSS 3f
+.ends core1
