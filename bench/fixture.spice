@@ -5,8 +5,9 @@
 .include $ROOT/spice/steer.spice
 .include $ROOT/spice/ctrl_cosim.spice
 
-vdda vdda 0 {vdd}
-vddd vddd 0 {vddd}
+* supplies ramp up from zero: the run starts without an operating point
+vdda vdda 0 pwl(0 0 1u {vdd})
+vddd vddd 0 pwl(0 0 1u {vddd})
 
 vrefh refh 0 2.0
 rrefh refh vrefh 1k

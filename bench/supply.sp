@@ -7,13 +7,13 @@ isen vrefl iin pwl(0 10n 38u 10n 38.01u 1u)
 vclk clk 0 0
 vforce force 0 {vddd}
 vfrange frange 0 pwl(0 0 38u 0 38.001u {vddd})
-vrst rst_n 0 pwl(0 {vddd} 0.5u {vddd} 0.501u 0 1.5u 0 1.501u {vddd} 39u {vddd} 39.001u 0 41u 0 41.001u {vddd})
+vrst rst_n 0 pwl(0 {vddd} 3u {vddd} 3.001u 0 4u 0 4.001u {vddd} 39u {vddd} 39.001u 0 41u 0 41.001u {vddd})
 
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
 save v(xdut.ev) i(vdda)
-tran 2n 80u
+tran 2n 80u uic
 set wr_singlescale
 set wr_vecnames
 wrdata supply.dat v(xdut.ev) i(vdda)

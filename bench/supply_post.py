@@ -6,7 +6,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import evmeas
 
 # windows and currents of bench/supply.sp
-RANGE1 = {"start": 2e-6, "stop": 38e-6, "current": 10e-9, "copy": 0.0}
+RANGE1 = {"start": 5e-6, "stop": 38e-6, "current": 10e-9, "copy": 0.0}
 RANGE2 = {"start": 42e-6, "stop": 80e-6, "current": 1e-6, "copy": 0.1e-6}
 
 

@@ -11,14 +11,14 @@ C {iopin.sym} -400 -340 0 0 {name=p3 lab=OUT}
 C {iopin.sym} -400 -320 0 0 {name=p4 lab=VREFL}
 C {iopin.sym} -400 -300 0 0 {name=p5 lab=ICG}
 C {hvp.sym} 0 -300 0 0 {name=MR w=20u l=2u ng=1 ad=6.8p as=6.8p pd=40.68u ps=40.68u}
-C {lab_pin.sym} 20 -270 0 1 {name=l1 sig_type=std_logic lab=VCG}
-C {lab_pin.sym} -20 -300 0 0 {name=l2 sig_type=std_logic lab=VCG}
+C {lab_pin.sym} 20 -270 0 1 {name=l1 sig_type=std_logic lab=ICG}
+C {lab_pin.sym} -20 -300 0 0 {name=l2 sig_type=std_logic lab=ICG}
 C {lab_pin.sym} 20 -330 0 1 {name=l3 sig_type=std_logic lab=VREFL}
 C {lab_pin.sym} 20 -300 0 1 {name=l4 sig_type=std_logic lab=VDDA}
 T {replica of MCG: source at VREFL, 70 nA from ICG; 40 um2 keeps its offset to MCG near 1 mV} 60 -340 0 0 0.2 0.2 {}
 C {hvp.sym} 300 -300 0 0 {name=MCG w=20u l=2u ng=1 ad=6.8p as=6.8p pd=40.68u ps=40.68u}
 C {lab_pin.sym} 320 -270 0 1 {name=l5 sig_type=std_logic lab=G}
-C {lab_pin.sym} 280 -300 0 0 {name=l6 sig_type=std_logic lab=VCG}
+C {lab_pin.sym} 280 -300 0 0 {name=l6 sig_type=std_logic lab=ICG}
 C {lab_pin.sym} 320 -330 0 1 {name=l7 sig_type=std_logic lab=IN}
 C {lab_pin.sym} 320 -300 0 1 {name=l8 sig_type=std_logic lab=VDDA}
 T {holds IN within a few mV of VREFL from 64 to 80 nA; Vsd stays above 0.35 V up to 20 uA} 360 -340 0 0 0.2 0.2 {}
