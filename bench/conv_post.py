@@ -6,8 +6,8 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import evmeas
 
 # windows and currents of bench/conv.sp
-RANGE1 = {"start": 5e-6, "stop": 76e-6, "current": 10e-9, "nominal": 100e-15}
-RANGE2 = {"start": 82e-6, "stop": 160e-6, "current": 1e-6, "nominal": 10e-12}
+RANGE1 = {"start": 20e-6, "stop": 95e-6, "current": 10e-9, "nominal": 100e-15}
+RANGE2 = {"start": 96e-6, "stop": 180e-6, "current": 1e-6, "nominal": 10e-12}
 
 
 def errors(data, window, threshold):

@@ -51,6 +51,21 @@ def rising_edges(time, value, threshold, start=0.0, stop=math.inf):
     return edges
 
 
+def falling_edges(time, value, threshold, start=0.0, stop=math.inf):
+    return rising_edges(time, [-v for v in value], -threshold, start, stop)
+
+
+def reset_segments(time, reset_n, threshold):
+    # one segment from each release of an active-low reset to its next assertion
+    releases = rising_edges(time, reset_n, threshold)
+    holds = falling_edges(time, reset_n, threshold)
+    segments = []
+    for release in releases:
+        later = [t for t in holds if t > release]
+        segments.append((release, later[0] if later else time[-1]))
+    return segments
+
+
 def periods(edges, discard=1, need=5):
     kept = edges[discard:]
     if len(kept) < need + 1:
@@ -62,6 +77,23 @@ def charge_errors_pct(period_list, current, nominal):
     if current <= 0 or nominal <= 0:
         raise MeasureError("current and nominal charge must be positive")
     return [100.0 * (current * period / nominal - 1.0) for period in period_list]
+
+
+def mean_rate(period_list):
+    if not period_list or min(period_list) <= 0:
+        raise MeasureError("no positive periods to take a rate from")
+    return len(period_list) / sum(period_list)
+
+
+def ramp_reading(ramp_slope, reference_slope, reference_rate):
+    # a ramp reads low by the OTA's finite gain while periods do not, so every ramp is
+    # scaled by the ratio of periods to ramp at one reference current
+    for value in (ramp_slope, reference_slope, reference_rate):
+        if value is None or not math.isfinite(value):
+            raise MeasureError("ramp reading from a value that is not a finite number")
+    if reference_slope <= 0 or reference_rate <= 0:
+        raise MeasureError("the reference ramp and rate must both be positive")
+    return reference_rate * ramp_slope / reference_slope
 
 
 def worst_abs(values):
@@ -103,10 +135,60 @@ def average(time, value, start, stop):
     return total / span
 
 
+def peak_deviation(time, value, reference, start, stop):
+    deviations = [abs(v - r) for t, v, r in zip(time, value, reference) if start <= t <= stop]
+    if len(deviations) < 2:
+        raise MeasureError(f"fewer than 2 points between {start} and {stop}")
+    return max(deviations)
+
+
+def check_known(time, flag, threshold, start):
+    # the co-simulated controller raises its flag while any output is unknown
+    late = [t for t, v in zip(time, flag) if t > start and v > threshold]
+    if late:
+        raise MeasureError(f"the controller showed an unknown output at {late[0]:.4g} s")
+
+
+def converter_run(path, segment_count):
+    data = read_wrdata(path)
+    time = column(data, "time")
+    threshold = 0.5 * environment("SIGNOFF_VDDD")
+    segments = reset_segments(time, column(data, "v(rst_n)"), threshold)
+    if len(segments) != segment_count:
+        raise MeasureError(f"{len(segments)} reset releases, expected {segment_count}")
+    check_known(time, column(data, "v(xdut.xflag)"), threshold, segments[0][0])
+    return data, segments
+
+
+def segment_rate(time, event, threshold, segment, need=2):
+    # the time from a release to its first event is no whole period, so periods start at that event
+    release, end = segment
+    edges = rising_edges(time, event, threshold, release, end)
+    return mean_rate(periods(edges, discard=0, need=need))
+
+
+def falling_ramp(time, out, event, threshold, segment, start, stop):
+    release, end = segment
+    if release + stop > end:
+        raise MeasureError(f"ramp window ends {release + stop - end:.3g} s after its segment")
+    if rising_edges(time, event, threshold, release, release + stop):
+        raise MeasureError("an event falls inside the ramp window")
+    return -slope(time, out, release + start, release + stop)
+
+
 def report(name, value):
     if value is None or not math.isfinite(value):
         raise MeasureError(f"{name} is not a finite number")
     print(f"{name} = {value:.6g}")
+
+
+def report_all(figures):
+    # nothing is printed unless every figure is a finite number
+    for name, value in figures:
+        if value is None or not math.isfinite(value):
+            raise MeasureError(f"{name} is not a finite number")
+    for name, value in figures:
+        report(name, value)
 
 
 def main_guard(function):

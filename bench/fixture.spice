@@ -9,6 +9,10 @@
 vdda vdda 0 pwl(0 0 1u {vdd})
 vddd vddd 0 pwl(0 0 1u {vddd})
 
+* the run stops with "timestep too small" just after the supplies settle unless the step is
+* kept short there; this unconnected pulse train puts breakpoints every 5 ns
+vpace pace 0 pulse(0 1 0.9u 5n 5n 0 10n 60)
+
 vrefh refh 0 2.0
 rrefh refh vrefh 1k
 vrefl refl 0 1.0

@@ -1,19 +1,19 @@
 supply: VDDA current over whole events at 10 nA in range 1 and 1 uA in range 2
 .include $ROOT/bench/fixture.spice
 * sensor current
-isen vrefl iin pwl(0 10n 38u 10n 38.01u 1u)
+isen vrefl iin pwl(0 10n 55.2u 10n 55.21u 1u)
 
 * controls at VDDD levels, 1 ns edges, clock stopped, range forced
 vclk clk 0 0
 vforce force 0 {vddd}
-vfrange frange 0 pwl(0 0 38u 0 38.001u {vddd})
-vrst rst_n 0 pwl(0 {vddd} 3u {vddd} 3.001u 0 4u 0 4.001u {vddd} 39u {vddd} 39.001u 0 41u 0 41.001u {vddd})
+vfrange frange 0 pwl(0 0 55.2u 0 55.201u {vddd})
+vrst rst_n 0 pwl(0 {vddd} 3u {vddd} 3.001u 0 20u 0 20.001u {vddd} 55u {vddd} 55.001u 0 56u 0 56.001u {vddd})
 
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
 save v(xdut.ev) i(vdda)
-tran 2n 80u uic
+tran 10n 100u 0 20n uic
 set wr_singlescale
 set wr_vecnames
 wrdata supply.dat v(xdut.ev) i(vdda)

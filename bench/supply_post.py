@@ -6,8 +6,8 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import evmeas
 
 # windows and currents of bench/supply.sp
-RANGE1 = {"start": 5e-6, "stop": 38e-6, "current": 10e-9, "copy": 0.0}
-RANGE2 = {"start": 42e-6, "stop": 80e-6, "current": 1e-6, "copy": 0.1e-6}
+RANGE1 = {"start": 20e-6, "stop": 55e-6, "current": 10e-9, "copy": 0.0}
+RANGE2 = {"start": 56e-6, "stop": 100e-6, "current": 1e-6, "copy": 0.1e-6}
 
 
 def idd(data, window, threshold):

@@ -20,8 +20,8 @@ def pulses(starts, width=50e-9, high=3.3, step=10e-9):
 
 
 def write_conv(path, range1_period, range2_period, unknown=0.0):
-    range1 = [5e-6 + k * range1_period for k in range(7)]
-    range2 = [85e-6 + k * range2_period for k in range(7)]
+    range1 = [22e-6 + k * range1_period for k in range(7)]
+    range2 = [100e-6 + k * range2_period for k in range(7)]
     starts = range1 + range2
     event = pulses(starts)
     phase_level = 0.0
@@ -81,16 +81,16 @@ def test_conv_missing_and_garbled(tmp_path):
 
 
 def test_conv_too_few_events(tmp_path):
-    write_conv(tmp_path / "conv.dat", 10e-6, 30e-6)
+    write_conv(tmp_path / "conv.dat", 10e-6, 40e-6)
     code, _ = run("conv_post.py", tmp_path)
     assert code != 0
 
 
 def write_supply(path, idd1, idd2):
     lines = [" time v(xdut.ev) i(vdda)"]
-    starts = [5e-6 + 10e-6 * k for k in range(4)] + [45e-6 + 10e-6 * k for k in range(4)]
+    starts = [22e-6 + 10e-6 * k for k in range(4)] + [60e-6 + 10e-6 * k for k in range(4)]
     for t, level in pulses(starts, step=20e-9):
-        current = idd1 if t < 40e-6 else idd2
+        current = idd1 if t < 56e-6 else idd2
         lines.append(f" {t:.9e} {level} {-current}")
     path.write_text("\n".join(lines) + "\n")
 

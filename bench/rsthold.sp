@@ -1,0 +1,25 @@
+rsthold: reset held 100 us with 10 nA flowing in range 1, then released
+.include $ROOT/bench/fixture.spice
+isen vrefl iin 10n
+
+* controls at VDDD levels, 1 ns edges, clock stopped, range 1 forced
+* the long hold starts halfway through the second period, with PH high
+vclk clk 0 0
+vforce force 0 {vddd}
+vfrange frange 0 0
+* the first reset lasts 17 us so that the bias has started before anything is measured
+vrst rst_n 0 pwl(0 {vddd} 3u {vddd} 3.001u 0 20u 0 20.001u {vddd} 35u {vddd} 35.001u 0 135u 0 135.001u {vddd})
+
+rpace pace 0 1k
+
+.option method=gear reltol=1e-4
+.control
+set num_threads=1
+save v(xdut.ev) v(rst_n) v(xdut.xflag)
+tran 10n 219u 0 20n uic
+set wr_singlescale
+set wr_vecnames
+wrdata rsthold.dat v(xdut.ev) v(rst_n) v(xdut.xflag)
+shell sh $ROOT/bench/cpu.sh
+.endc
+.end
