@@ -54,16 +54,12 @@ xp2o vrefl c2o en2b en2 vdda 0 tgw
 xs2b s vrefl off on vdda 0 tg
 xo2b vrefl out off on vdda 0 tgw
 
-* sensor on S through T1 in range 1
-xt1 iin s en1 en1b vdda 0 tg
-csen iin vrefl 10p
-rsen iin vrefl 100G
-
-* mirror output on S through T3 in range 2, held at VREFL otherwise
-xt3 mo s en2 en2b vdda 0 tg
-xt3h mo vrefl en1 en1b vdda 0 tg
+* the sensor sits on S in range 1 and the mirror output in range 2; the steering
+* switches are left out, so their series resistance adds no phase lead
+csen s vrefl {10p*(1 - range2) + 1f}
+rsen s vrefl 100G
 * mirror output estimate
-cmo mo 0 2p
+cmo s 0 {2p*range2 + 1f}
 
 * loop probe: tian's voltage and current injection at the OTA input
 vp s inn dc 0 ac {vinj}
@@ -75,67 +71,58 @@ lop out lev 1e12
 vlev lev s dc {lev}
 
 .param range2=0 vinj=1 iinj=0 lev=0.3
-.option method=gear reltol=1e-4 rshunt=1e12
-.save v(s) i(vp) i(vib)
+
+* rshunt gives every node 10 GOhm to ground, without which the operating point does not
+* converge at every corner; it changes the loop gain only far below the crossover
+.option method=gear reltol=1e-4 rshunt=1e10
+.save v(s) v(out) i(vp) i(vib)
 
 .control
 set num_threads=1
+set ranges = ( 0 0 1 1 )
+set levels = ( 0.3 0.7 0.7 0.3 )
+set runs = ( )
+set good = 1
 
 * each range with OUT 0.3 V inside either end of its swing, clear of the disc thresholds
-op
-let bias1 = -i(vib)
-set bias1 = "$&bias1"
-ac dec 20 1 1g
-alterparam vinj=0
-alterparam iinj=1
-reset
-ac dec 20 1 1g
-alterparam lev=0.7
-reset
-ac dec 20 1 1g
-alterparam vinj=1
-alterparam iinj=0
-reset
-ac dec 20 1 1g
-alterparam range2=1
-reset
-op
-let bias2 = -i(vib)
-set bias2 = "$&bias2"
-ac dec 20 1 1g
-alterparam vinj=0
-alterparam iinj=1
-reset
-ac dec 20 1 1g
-alterparam lev=0.3
-reset
-ac dec 20 1 1g
-alterparam vinj=1
-alterparam iinj=0
-reset
-ac dec 20 1 1g
+let k = 1
+while k <= 4
+  alterparam range2 = $ranges[$&k]
+  alterparam lev = $levels[$&k]
+  alterparam vinj = 1
+  alterparam iinj = 0
+  reset
+  op
+  let miss = abs(v(out) - 1 - $levels[$&k])
+  if miss > 0.05 | -i(vib) < 0.3e-6
+    set good = 0
+  end
+  ac dec 20 1 1g
+  set runs = ( $runs $curplot )
+  alterparam vinj = 0
+  alterparam iinj = 1
+  reset
+  ac dec 20 1 1g
+  set runs = ( $runs $curplot )
+  let k = k + 1
+end
 
 * loop gain from the two injections (tian)
-let d1l = 2*(ac1.i(vp)*ac2.v(s) - ac1.v(s)*ac2.i(vp)) + ac1.v(s) + ac2.i(vp)
-let d1h = 2*(ac4.i(vp)*ac3.v(s) - ac4.v(s)*ac3.i(vp)) + ac4.v(s) + ac3.i(vp)
-let d2h = 2*(ac5.i(vp)*ac6.v(s) - ac5.v(s)*ac6.i(vp)) + ac5.v(s) + ac6.i(vp)
-let d2l = 2*(ac8.i(vp)*ac7.v(s) - ac8.v(s)*ac7.i(vp)) + ac8.v(s) + ac7.i(vp)
-let t1l = -1/(1 - 1/d1l)
-let t1h = -1/(1 - 1/d1h)
-let t2l = -1/(1 - 1/d2l)
-let t2h = -1/(1 - 1/d2h)
-let g1l = mag(t1l)
-let g1h = mag(t1h)
-let g2l = mag(t2l)
-let g2h = mag(t2h)
-let p1l = 180 + 180/pi*cph(t1l)
-let p1h = 180 + 180/pi*cph(t1h)
-let p2l = 180 + 180/pi*cph(t2l)
-let p2h = 180 + 180/pi*cph(t2h)
+let d1l = 2*({$runs[1]}.i(vp)*{$runs[2]}.v(s) - {$runs[1]}.v(s)*{$runs[2]}.i(vp)) + {$runs[1]}.v(s) + {$runs[2]}.i(vp)
+let d1h = 2*({$runs[3]}.i(vp)*{$runs[4]}.v(s) - {$runs[3]}.v(s)*{$runs[4]}.i(vp)) + {$runs[3]}.v(s) + {$runs[4]}.i(vp)
+let d2h = 2*({$runs[5]}.i(vp)*{$runs[6]}.v(s) - {$runs[5]}.v(s)*{$runs[6]}.i(vp)) + {$runs[5]}.v(s) + {$runs[6]}.i(vp)
+let d2l = 2*({$runs[7]}.i(vp)*{$runs[8]}.v(s) - {$runs[7]}.v(s)*{$runs[8]}.i(vp)) + {$runs[7]}.v(s) + {$runs[8]}.i(vp)
+let g1l = mag(-1/(1 - 1/d1l))
+let g1h = mag(-1/(1 - 1/d1h))
+let g2l = mag(-1/(1 - 1/d2l))
+let g2h = mag(-1/(1 - 1/d2h))
+let p1l = 180 + 180/pi*cph(-1/(1 - 1/d1l))
+let p1h = 180 + 180/pi*cph(-1/(1 - 1/d1h))
+let p2l = 180 + 180/pi*cph(-1/(1 - 1/d2l))
+let p2h = 180 + 180/pi*cph(-1/(1 - 1/d2h))
 let n = length(g1l) - 1
 let lowest = min(min(g1l[0], g2l[0]), min(g1h[0], g2h[0]))
 let highest = max(max(g1l[n], g2l[n]), max(g1h[n], g2h[n]))
-let bias = min($bias1, $bias2)
 
 meas ac f1l when g1l=1 fall=1
 meas ac f1h when g1h=1 fall=1
@@ -146,8 +133,8 @@ meas ac m1h find p1h at=f1h
 meas ac m2l find p2l at=f2l
 meas ac m2h find p2h at=f2h
 
-* every crossing must lie inside the sweep and the bias cell must be running
-if lowest > 1 & highest < 1 & bias > 0.3e-6
+* every crossing must lie inside the sweep and every operating point on target
+if lowest > 1 & highest < 1 & $good = 1
   let pm1 = min(m1l, m1h)
   let pm2 = min(m2l, m2h)
   let pm = min(pm1, pm2)
@@ -159,7 +146,7 @@ if lowest > 1 & highest < 1 & bias > 0.3e-6
   echo "ugf2_mhz = $&ugf2"
   echo "pm_deg = $&pm"
 else
-  echo "no unity crossing inside 1 Hz to 1 GHz, or the bias cell is off"
+  echo "no unity crossing inside 1 Hz to 1 GHz, or an operating point off its target"
 end
 .endc
 .end
