@@ -16,6 +16,7 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/hvn.sym xschem/hvp.sym
 	xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory' \
 	  -o build/xschem -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line"; rm -f $@; exit 1; }
+	@! grep -q 'IS MISSING' $@ || { echo "netlist of $* misses a symbol"; rm -f $@; exit 1; }
 
 rtl: build/rtl/ctrl.vvp
 
