@@ -5,17 +5,14 @@
 .include $ROOT/spice/steer.spice
 .include $ROOT/spice/ctrl_cosim.spice
 
-* supplies ramp up from zero: the run starts without an operating point
-vdda vdda 0 pwl(0 0 1u {vdd})
-vddd vddd 0 pwl(0 0 1u {vddd})
+* supplies and references ramp up together from zero over 5 us, so no junction is forward
+* biased on the way; the run starts without an operating point
+vdda vdda 0 pwl(0 0 0.5u 0 5u {vdd})
+vddd vddd 0 pwl(0 0 0.5u 0 5u {vddd})
 
-* the run stops with "timestep too small" just after the supplies settle unless the step is
-* kept short there; this unconnected pulse train puts breakpoints every 5 ns
-vpace pace 0 pulse(0 1 0.9u 5n 5n 0 10n 60)
-
-vrefh refh 0 2.0
+vrefh refh 0 pwl(0 0 0.5u 0 5u 2.0)
 rrefh refh vrefh 1k
-vrefl refl 0 1.0
+vrefl refl 0 pwl(0 0 0.5u 0 5u 1.0)
 rrefl refl vrefl 1k
 
 * sensor: 10 pF and 100 GOhm returned to VREFL, its current source in the deck
