@@ -118,5 +118,6 @@ let off1 = vs1 * 1000
 let off2 = vs2 * 1000
 echo "offset_r1_mv = $&off1"
 echo "offset_r2_mv = $&off2"
+shell sh $ROOT/bench/cpu.sh
 .endc
 .end

@@ -148,5 +148,6 @@ if lowest > 1 & highest < 1 & $good = 1
 else
   echo "no unity crossing inside 1 Hz to 1 GHz, or an operating point off its target"
 end
+shell sh $ROOT/bench/cpu.sh
 .endc
 .end

@@ -71,5 +71,6 @@ if $ifast > 0.3e-6 & islow > 0.3e-6
 else
   echo "bias current below 0.3 uA at the end of a ramp"
 end
+shell sh $ROOT/bench/cpu.sh
 .endc
 .end
