@@ -21,7 +21,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - RST_N held low for 100 us with 10 nA flowing lets OUT run past VREFL to its rail. At release EV is already high, no edge comes, and the converter never recovers. Power-up with VDDA first, an input above range 2 and a bench started from a DC operating point end the same way.
      - serious
      - Reset parks IIN and holds the selected capacitor at its start levels. An overrange rule (EV high for 4 clocks) switches up in range 1 and in range 2 sets OVR and restores the active capacitor. Benches start from a reset pulse. The VDDA-side power-on hold is not built yet.
-     - ``rsthold`` bench (row reset_recovery), ``ovr`` bench (row overrange_recovery), controller bench sequences for reset, overrange and FORCE. The power-on hold is an open item.
+     - ``rsthold`` bench (row reset_recovery), ``ovr`` bench (row overrange_recovery), controller bench sequences for reset, overrange and FORCE (row controller_rules). In the ovr bench the converter keeps up with 20 uA in range 2, so OVR was never set there; the overrange path is exercised in the controller bench only. The power-on hold is an open item.
    * - R3
      - An up-switch at 80 nA moves IIN from VREFL to an NMOS gate voltage, so the 10 pF sensor gives 40 to 70% of a range-2 event to the mirror, and again at every change. A mirror woken from zero takes about 125 us, so the first range-2 period passes 625 clocks and the down rule fires at once.
      - serious
@@ -86,7 +86,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - After an overrange in range 2 the down rule waited for an event that ends a normal period. At 100 pA a range-2 event takes up to 100 ms, and at ff_hot, with 5 pA of leakage into S, below about 50 pA it may never come, so the converter stays in range 2.
      - serious
      - The down rule is blocked only while EV is high or the capacitor is being restored, and the 625-clock count restarts when EV falls.
-     - ``tests/rtl/ctrl_tb.sv`` (overrange followed by 40 nA, 100 pA and zero input, back to range 1 within 626 clocks of EV falling).
+     - ``tests/rtl/ctrl_tb.sv`` (overrange followed by 40 nA, 100 pA and zero input, back to range 1 within 626 clocks of EV falling), run by ``make test`` and by the ``rules`` bench (row controller_rules).
    * - R16
      - A wide-swing cascode biased from a fixed VCASN must keep both the units and the input cascode saturated from 80 nA to 10 uA. At ff_hot the mirror gate sits at 0.31 V at 80 nA, while the cascode gate-source voltage moves by about 0.2 V over the range, so one of the two leaves saturation at an end of the range.
      - serious
