@@ -2,6 +2,9 @@ import os
 import subprocess
 import sys
 
+sys.path.insert(0, os.path.dirname(__file__))
+from posts import run
+
 BENCH = os.path.join(os.path.dirname(__file__), "..", "bench")
 
 
@@ -33,17 +36,6 @@ def write_conv(path, range1_period, range2_period, unknown=0.0):
         last = level
         lines.append(f" {t:.9e} {level} {phase_level} {unknown if t > 3e-6 else 0.0}")
     path.write_text("\n".join(lines) + "\n")
-
-
-def run(script, folder, vdd="3.3", vddd="1.2"):
-    env = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_VDD=vdd, SIGNOFF_VDDD=vddd)
-    result = subprocess.run([sys.executable, os.path.join(BENCH, script)], env=env,
-                            capture_output=True, text=True)
-    figures = {}
-    for line in result.stdout.splitlines():
-        name, _, value = line.partition(" = ")
-        figures[name] = float(value)
-    return result.returncode, figures
 
 
 def test_conv_known_answer(tmp_path):
