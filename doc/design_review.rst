@@ -80,7 +80,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
    * - R14
      - The discriminator's 6 ns at 12 uA was not shown by hand.
      - minor
-     - The 10 ns row stays, and the disc bench checks crossing to EV at every corner.
+     - The 10 ns row stays, judged at ss_hot by the disc bench. The bench was run at the other three corners once outside CI (3.2 to 5.6 ns, schematic).
      - ``disc`` bench (row disc_delay).
    * - R15
      - After an overrange in range 2 the down rule waited for an event that ends a normal period. At 100 pA a range-2 event takes up to 100 ms, and at ff_hot, with 5 pA of leakage into S, below about 50 pA it may never come, so the converter stays in range 2.
