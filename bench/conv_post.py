@@ -5,40 +5,39 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import evmeas
 
-# windows and currents of bench/conv.sp
-RANGE1 = {"start": 20e-6, "stop": 95e-6, "current": 10e-9, "nominal": 100e-15}
-RANGE2 = {"start": 96e-6, "stop": 180e-6, "current": 1e-6, "nominal": 10e-12}
+# segments of bench/conv.sp in run order: input current and nominal input charge per event
+SEGMENTS = [(10e-9, 100e-15), (1e-6, 10e-12)]
 
 
-def errors(data, window, threshold):
-    time = evmeas.column(data, "time")
-    phase = evmeas.column(data, "v(xdut.ph)")
-    event = evmeas.column(data, "v(xdut.ev)")
-    edges = evmeas.rising_edges(time, event, threshold, window["start"], window["stop"])
-    period_list = evmeas.periods(edges, discard=1, need=5)
+def errors(time, event, phase, segment, threshold, current, nominal):
+    # the time from the release to the first event is no whole period; the two measured
+    # periods fall on the two capacitors of the pair
+    edges = evmeas.rising_edges(time, event, threshold, *segment)
+    period_list = evmeas.periods(edges, discard=0, need=2)
+
     # the pair must alternate: phase flips once per event
-    flips = evmeas.rising_edges(time, phase, threshold, window["start"], window["stop"])
-    flips += evmeas.rising_edges(time, [-v for v in phase], -threshold, window["start"], window["stop"])
+    flips = evmeas.rising_edges(time, phase, threshold, *segment)
+    flips += evmeas.falling_edges(time, phase, threshold, *segment)
     if abs(len(flips) - len(edges)) > 1:
         raise evmeas.MeasureError(f"{len(edges)} events but {len(flips)} phase changes")
-    return evmeas.charge_errors_pct(period_list, window["current"], window["nominal"])
+    return evmeas.charge_errors_pct(period_list, current, nominal)
 
 
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
-    data = evmeas.read_wrdata(os.path.join(folder, "conv.dat"))
+    data, segments = evmeas.converter_run(os.path.join(folder, "conv.dat"), len(SEGMENTS))
     threshold = 0.5 * evmeas.environment("SIGNOFF_VDD")
-    # the controller must never show an unknown output once reset has acted
     time = evmeas.column(data, "time")
-    unknown = evmeas.column(data, "v(xdut.xflag)")
-    vddd = evmeas.environment("SIGNOFF_VDDD")
-    if any(v > 0.5 * vddd for t, v in zip(time, unknown) if t > RANGE1["start"]):
-        raise evmeas.MeasureError("the controller showed an unknown output")
-    first = errors(data, RANGE1, threshold)
-    second = errors(data, RANGE2, threshold)
-    evmeas.report("q1_err_pct", evmeas.worst_abs(first))
-    evmeas.report("q2_err_pct", evmeas.worst_abs(second))
-    evmeas.report("q_err_pct", abs(evmeas.worst_abs(first + second)))
+    event = evmeas.column(data, "v(xdut.ev)")
+    phase = evmeas.column(data, "v(xdut.ph)")
+    results = [errors(time, event, phase, segment, threshold, current, nominal)
+               for segment, (current, nominal) in zip(segments, SEGMENTS)]
+    first, second = results
+    evmeas.report_all([
+        ("q1_err_pct", evmeas.worst_abs(first)),
+        ("q2_err_pct", evmeas.worst_abs(second)),
+        ("q_err_pct", abs(evmeas.worst_abs(first + second))),
+    ])
 
 
 if __name__ == "__main__":

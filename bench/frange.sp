@@ -4,19 +4,18 @@ isen vrefl iin 72n
 
 * controls at VDDD levels, 1 ns edges, clock stopped
 * the up-switch falls about halfway through the second range-1 period, clear of the swap before it
+* the range-2 stretch holds three events at 139 us with room for a first period twice as long
 vclk clk 0 0
 vforce force 0 {vddd}
-vfrange frange 0 pwl(0 0 22.1u 0 22.101u {vddd} 522.1u {vddd} 522.101u 0)
+vfrange frange 0 pwl(0 0 22.1u 0 22.101u {vddd} 722.1u {vddd} 722.101u 0)
 * the first reset lasts 17 us so that the bias has started before anything is measured
 vrst rst_n 0 pwl(0 {vddd} 3u {vddd} 3.001u 0 20u 0 20.001u {vddd})
-
-rpace pace 0 1k
 
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
 save v(xdut.ev) v(iin) v(vrefl) v(frange) v(rst_n) v(xdut.xflag)
-tran 10n 526.1u 0 20n uic
+tran 10n 726.1u 0 20n uic
 set wr_singlescale
 set wr_vecnames
 wrdata frange.dat v(xdut.ev) v(iin) v(vrefl) v(frange) v(rst_n) v(xdut.xflag)

@@ -1,6 +1,6 @@
 ovr: 20 uA in range 2 with the clock running, then 5 uA
 .include $ROOT/bench/fixture.spice
-isen vrefl iin pwl(0 20u 40u 20u 40.01u 5u)
+isen vrefl iin pwl(0 20u 30u 20u 30.01u 5u)
 
 * controls at VDDD levels, 1 ns edges, 4 MHz clock for the overrange detector, range 2 forced
 vclk clk 0 pulse(0 {vddd} 0 1n 1n 124n 250n)
@@ -9,13 +9,11 @@ vfrange frange 0 {vddd}
 * the first reset lasts 17 us so that the bias has started before anything is measured
 vrst rst_n 0 pwl(0 {vddd} 3u {vddd} 3.001u 0 20u 0 20.001u {vddd})
 
-rpace pace 0 1k
-
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
 save v(xdut.ev) v(ovr) v(rst_n) v(xdut.xflag)
-tran 10n 62u 0 20n uic
+tran 10n 50u 0 20n uic
 set wr_singlescale
 set wr_vecnames
 wrdata ovr.dat v(xdut.ev) v(ovr) v(rst_n) v(xdut.xflag)

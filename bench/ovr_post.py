@@ -6,7 +6,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import evmeas
 
 # bench/ovr.sp
-CHANGE = 40e-6
+CHANGE = 30e-6
 CURRENT = 5e-6
 NOMINAL = 10e-12
 

@@ -12,8 +12,6 @@ vfrange frange 0 pwl(0 0 57.7u 0 57.701u {vddd})
 vrst rst_n 0 pwl(0 {vddd} 3u {vddd} 3.001u 0 20u 0 20.001u {vddd}
 + 57.5u {vddd} 57.501u 0 58.5u 0 58.501u {vddd})
 
-rpace pace 0 1k
-
 .option method=gear reltol=1e-4
 .control
 set num_threads=1

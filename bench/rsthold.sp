@@ -10,8 +10,6 @@ vfrange frange 0 0
 * the first reset lasts 17 us so that the bias has started before anything is measured
 vrst rst_n 0 pwl(0 {vddd} 3u {vddd} 3.001u 0 20u 0 20.001u {vddd} 35u {vddd} 35.001u 0 135u 0 135.001u {vddd})
 
-rpace pace 0 1k
-
 .option method=gear reltol=1e-4
 .control
 set num_threads=1

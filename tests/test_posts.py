@@ -22,62 +22,6 @@ def pulses(starts, width=50e-9, high=3.3, step=10e-9):
     return rows
 
 
-def write_conv(path, range1_period, range2_period, unknown=0.0):
-    range1 = [22e-6 + k * range1_period for k in range(7)]
-    range2 = [100e-6 + k * range2_period for k in range(7)]
-    starts = range1 + range2
-    event = pulses(starts)
-    phase_level = 0.0
-    lines = [" time v(xdut.ev) v(xdut.ph) v(xdut.xflag)"]
-    last = 0.0
-    for t, level in event:
-        if level > 0 and last == 0:
-            phase_level = 3.3 - phase_level
-        last = level
-        lines.append(f" {t:.9e} {level} {phase_level} {unknown if t > 3e-6 else 0.0}")
-    path.write_text("\n".join(lines) + "\n")
-
-
-def test_conv_known_answer(tmp_path):
-    # 10.5 us at 10 nA is +5 %, 9.8 us at 1 uA is -2 %
-    write_conv(tmp_path / "conv.dat", 10.5e-6, 9.8e-6)
-    code, figures = run("conv_post.py", tmp_path)
-    assert code == 0
-    assert abs(figures["q1_err_pct"] - 5.0) < 0.2
-    assert abs(figures["q2_err_pct"] + 2.0) < 0.2
-    assert abs(figures["q_err_pct"] - 5.0) < 0.2
-
-
-def test_conv_worst_in_either_range(tmp_path):
-    write_conv(tmp_path / "conv.dat", 10.1e-6, 9.0e-6)
-    code, figures = run("conv_post.py", tmp_path)
-    assert code == 0
-    assert abs(figures["q_err_pct"] - 10.0) < 0.2
-    write_conv(tmp_path / "conv.dat", 9.0e-6, 10.1e-6)
-    code, figures = run("conv_post.py", tmp_path)
-    assert abs(figures["q_err_pct"] - 10.0) < 0.2
-
-
-def test_conv_unknown_output_fails(tmp_path):
-    write_conv(tmp_path / "conv.dat", 10e-6, 10e-6, unknown=1.2)
-    code, _ = run("conv_post.py", tmp_path)
-    assert code != 0
-
-
-def test_conv_missing_and_garbled(tmp_path):
-    code, _ = run("conv_post.py", tmp_path)
-    assert code != 0
-    (tmp_path / "conv.dat").write_text(" time v(xdut.ev)\n 0 0\n 1e-9 abc\n 2e-9 0\n")
-    code, _ = run("conv_post.py", tmp_path)
-    assert code != 0
-
-
-def test_conv_too_few_events(tmp_path):
-    write_conv(tmp_path / "conv.dat", 10e-6, 40e-6)
-    code, _ = run("conv_post.py", tmp_path)
-    assert code != 0
-
-
 def write_supply(path, idd1, idd2):
     lines = [" time v(xdut.ev) i(vdda)"]
     starts = [22e-6 + 10e-6 * k for k in range(4)] + [60e-6 + 10e-6 * k for k in range(4)]

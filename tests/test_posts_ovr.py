@@ -3,8 +3,8 @@ import synthetic
 
 VDD = 3.3
 VDDD = 1.2
-CHANGE = 40e-6
-STOP = 62e-6
+CHANGE = 30e-6
+STOP = 50e-6
 
 
 def write(folder, periods, flag=(26e-6, 46e-6), first=3e-6, vdd=VDD, vddd=VDDD):
