@@ -20,10 +20,15 @@ def parse_times(text):
 
 
 def collect(folder):
+    # every ngspice deck that signoff ran, the fault reruns included, left its run.sp
+    root = pathlib.Path(folder)
+    decks = sorted(root.glob("spec/**/run.sp")) + sorted(root.glob("faults/*/run/spec/**/run.sp"))
     rows = []
-    for log in sorted(pathlib.Path(folder).glob("spec/**/run.log")):
-        run = log.parent.relative_to(pathlib.Path(folder) / "spec")
-        rows.append((str(run), parse_times(log.read_text(errors="replace"))))
+    for deck in decks:
+        run = str(deck.parent.relative_to(root)).removeprefix("spec/")
+        log = deck.with_name("run.log")
+        text = log.read_text(errors="replace") if log.exists() else ""
+        rows.append((run, parse_times(text)))
     return rows
 
 
@@ -42,6 +47,8 @@ def main(folder):
             print(f"{run:40s} {seconds:6d} s")
             total += seconds
     print(f"{'total':40s} {total:6d} s")
+    longest = max((s for _, s in rows if s is not None), default=0)
+    print(f"{'longest run':40s} {longest:6d} s")
     return 1 if missing else 0
 
 

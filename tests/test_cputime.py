@@ -16,14 +16,21 @@ def test_parse_missing():
 
 
 def test_collect_and_main(tmp_path, capsys):
-    for bench, corner, text in [("conv", "tt", "ngspice cpu seconds: 00:01:00"),
-                                ("disc", "ss_hot", "no line")]:
-        folder = tmp_path / "spec" / bench / corner
+    runs = [("spec/conv/tt", "ngspice cpu seconds: 00:01:00"),
+            ("spec/disc/ss_hot", "no line"),
+            ("faults/gate/run/spec/startup/tt", "ngspice cpu seconds: 00:00:12"),
+            ("spec/lin/tt", None)]
+    for path, text in runs:
+        folder = tmp_path / path
         folder.mkdir(parents=True)
-        (folder / "run.log").write_text(text)
+        (folder / "run.sp").write_text("deck\n")
+        if text is not None:
+            (folder / "run.log").write_text(text)
+    # a command bench leaves a log and no deck, and is no ngspice run
+    (tmp_path / "spec" / "rules" / "tt").mkdir(parents=True)
+    (tmp_path / "spec" / "rules" / "tt" / "run.log").write_text("114 passed, 0 failed\n")
     rows = dict(cputime.collect(tmp_path))
-    assert rows["conv/tt"] == 60
-    assert rows["disc/ss_hot"] is None
+    assert rows == {"conv/tt": 60, "disc/ss_hot": None, "faults/gate/run/spec/startup/tt": 12, "lin/tt": None}
     assert cputime.main(tmp_path) == 1
     assert "no cpu time" in capsys.readouterr().out
     assert cputime.main(tmp_path / "none") == 1
