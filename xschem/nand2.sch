@@ -1,0 +1,37 @@
+v {xschem version=3.4.8RC file_version=1.3}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {hvn.sym} 0 0 0 0 {name=MNA w=\{wn\} l=0.45u ng=1 ad=\{wn*0.34u\} as=\{wn*0.34u\} pd=\{2*wn+0.68u\} ps=\{2*wn+0.68u\}}
+C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=Y}
+C {lab_pin.sym} -20 0 0 0 {name=l2 lab=A}
+C {lab_pin.sym} 20 30 0 1 {name=l3 lab=n1}
+C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VSS}
+T {series pull-down, wn from the instance, twice an inverter's for the stack} 30 32 0 0 0.15 0.15 {}
+C {hvn.sym} 360 0 0 0 {name=MNB w=\{wn\} l=0.45u ng=1 ad=\{wn*0.34u\} as=\{wn*0.34u\} pd=\{2*wn+0.68u\} ps=\{2*wn+0.68u\}}
+C {lab_pin.sym} 380 -30 0 1 {name=l5 lab=n1}
+C {lab_pin.sym} 340 0 0 0 {name=l6 lab=B}
+C {lab_pin.sym} 380 30 0 1 {name=l7 lab=VSS}
+C {lab_pin.sym} 380 0 0 1 {name=l8 lab=VSS}
+T {series pull-down, same as MNA} 390 32 0 0 0.15 0.15 {}
+C {hvp.sym} 720 0 0 0 {name=MPA w=\{wp\} l=0.4u ng=1 ad=\{wp*0.34u\} as=\{wp*0.34u\} pd=\{2*wp+0.68u\} ps=\{2*wp+0.68u\}}
+C {lab_pin.sym} 740 30 0 1 {name=l9 lab=Y}
+C {lab_pin.sym} 700 0 0 0 {name=l10 lab=A}
+C {lab_pin.sym} 740 -30 0 1 {name=l11 lab=VDDA}
+C {lab_pin.sym} 740 0 0 1 {name=l12 lab=VDDA}
+T {parallel pull-up, wp from the instance} 750 32 0 0 0.15 0.15 {}
+C {hvp.sym} 1080 0 0 0 {name=MPB w=\{wp\} l=0.4u ng=1 ad=\{wp*0.34u\} as=\{wp*0.34u\} pd=\{2*wp+0.68u\} ps=\{2*wp+0.68u\}}
+C {lab_pin.sym} 1100 30 0 1 {name=l13 lab=Y}
+C {lab_pin.sym} 1060 0 0 0 {name=l14 lab=B}
+C {lab_pin.sym} 1100 -30 0 1 {name=l15 lab=VDDA}
+C {lab_pin.sym} 1100 0 0 1 {name=l16 lab=VDDA}
+T {parallel pull-up, same as MPA} 1110 32 0 0 0.15 0.15 {}
+C {ipin.sym} -400 -200 0 0 {name=p1 lab=A}
+C {ipin.sym} -400 -180 0 0 {name=p2 lab=B}
+C {opin.sym} -400 -160 0 0 {name=p3 lab=Y}
+C {iopin.sym} -400 -140 0 0 {name=p4 lab=VDDA}
+C {iopin.sym} -400 -120 0 0 {name=p5 lab=VSS}
+C {code_shown.sym} -400 -60 0 0 {name=sizes only_toplevel=false value=".param wn=1u wp=1u"}
+T {default sizes: xschem writes no parameters on the .subckt line of a netlisted top cell, so they sit in a .param that an instance's wn and wp override in ngspice} -400 -80 0 0 0.15 0.15 {}
