@@ -1,4 +1,5 @@
 disc alone: 1 V/us ramps through each range's threshold
+.include $ROOT/spice/drv.spice
 
 * supplies and references
 vdda vdda 0 {vdd}
@@ -36,7 +37,7 @@ xdut vdda_disc 0 in vrefl vrefh r ev ibias disc
 * next stages: the switch driver, held in range 1 and phase a, and the EV level shifter
 vddd vddd 0 {vddd}
 xdrv vdda 0 ev 0 0 0 0 s1a s1ab s1b s1bb s2a s2ab s2b s2bb p1a p1ab p1b p1bb p2a p2ab p2b p2bb
-+ t1 t1b t2 t2b t3 t3b pk pkb drv
++ t1 t1b t23 t23b pk pkb drv
 xshift vdda vddd 0 ev evd lsdn
 cctrl evd 0 5f
 

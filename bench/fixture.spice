@@ -3,6 +3,7 @@
 .include $ROOT/spice/core1.spice
 .include $ROOT/spice/pair2.spice
 .include $ROOT/spice/steer.spice
+.include $ROOT/spice/drv.spice
 .include $ROOT/spice/ctrl_cosim.spice
 
 * supplies and references ramp up together from zero over 5 us, so no junction is forward

@@ -6,11 +6,11 @@ xota VDDA VSS VREFL s out iota ota
 
 xcore1 s out VREFL VREFH ra ev s1a s1ab s1b s1bb p1a p1ab p1b p1bb idisc VDDA VSS core1
 xpair2 s out VREFL s2a s2ab s2b s2bb p2a p2ab p2b p2bb VDDA VSS pair2
-xsteer IIN s cgin mout VREFL t1 t1b t2 t2b t3 t3b pk pkb VDDA VSS steer
+xsteer IIN s cgin mout VREFL t1 t1b t23 t23b t23 t23b pk pkb VDDA VSS steer
 xmirror VDDA VSS cgin mout VREFL icg mirror
 
 xdrv VDDA VSS ev ph ra rst pre s1a s1ab s1b s1bb s2a s2ab s2b s2bb
-+ p1a p1ab p1b p1bb p2a p2ab p2b p2bb t1 t1b t2 t2b t3 t3b pk pkb drv
++ p1a p1ab p1b p1bb p2a p2ab p2b p2bb t1 t1b t23 t23b pk pkb drv
 
 * crossings between VDDD and VDDA
 xlsev VDDA VDDD VSS ev evd lsdn

@@ -46,7 +46,8 @@ CPU time of one ngspice run in that CI run (single-threaded): conv 285 to 384 s,
 | disc | xschem | `xschem/disc.sch` |
 | tg, tgw | xschem | `xschem/tg.sch`, `xschem/tgw.sch` |
 | mirror | xschem | `xschem/mirror.sch` |
-| drv | xschem | `xschem/drv.sch` |
+| drv | SPICE | `spice/drv.spice` |
+| inv, nand2, nor2, nand3, nor3 (gate leaves of drv) | xschem | `xschem/inv.sch`, `xschem/nand2.sch` and so on |
 | lsup, lsdn | xschem | `xschem/lsup.sch`, `xschem/lsdn.sch` |
 | core1, pair2, steer, orcif | SPICE | `spice/*.spice` |
 | ctrl | SystemVerilog | `rtl/ctrl.sv`, described in `doc/controller.rst` |
