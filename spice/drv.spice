@@ -3,61 +3,100 @@
 + P1A P1AB P1B P1BB P2A P2AB P2B P2BB T1 T1B T23 T23B PK PKB
 
 * hold and input complements
+* 1u/4u: one load, the hold inverter; slow edge harmless since hold changes only in reset
 xholdn RST PRE holdn VDDA VSS nor2 wn=1u wp=4u
+* default 0.5u/1u: drives three nor2 inputs, no timing on it
 xhold holdn hold VDDA VSS inv
+* default: RANGE changes only with the swaps open, so its edge is not timed
 xrb R rb VDDA VSS inv
+* default: drives one nor2 input
 xphb PH phb VDDA VSS inv
 
 * Phase latch, transparent while EV is low, so pl is the phase an event breaks. Hold
 * leaves it alone: after a restore with EV still high it still tells the old phase.
+* default: drives one nand2 input of the latch
 xevb EV evb VDDA VSS inv
+* default 1u/1u: latch input gate, one load
 xload evb PH load VDDA VSS nand2
+* wn=2u: on the EV-to-break path, twice the default pull-down for the two-high stack
 xkeep EV pl keep VDDA VSS nand2 wn=2u
+* default: latch output, one load (keep)
 xpl load keep pl VDDA VSS nand2
 
 * break: EV opens the swaps of the member selected when it rose, except in hold
+* wn=2u: on the EV-to-break path, as keep
 xnbrka EV keep nbrka VDDA VSS nand2 wn=2u
+* 1u/6u: the pull-up stack of two sets the break-release edge, so wide PMOS
 xbrka nbrka hold brka VDDA VSS nor2 wn=1u wp=6u
+* as brka, so both members break alike
 xbrkb keep hold brkb VDDA VSS nor2 wn=1u wp=6u
 
 * Member requests. While one member is broken the other member's precharge request is
 * withdrawn, so its precharge is open well before the toggled PH lets its swap close.
+* default 0.5u/2u: precharge request, not on the break path
 xfreea phb brkb freea VDDA VSS nor2
+* as freea
 xfreeb PH brka freeb VDDA VSS nor2
 
 * Precharge requests, active low. Each one needs its own swaps fully open and lets the
 * swaps of the other member or range close.
+* 3u/2u: three-high pull-down sets the edge that releases the other swaps
 xreqa freea S1AB S2AB reqa VDDA VSS nand3 wn=3u wp=2u
+* as reqa
 xreqb freeb S1BB S2BB reqb VDDA VSS nand3 wn=3u wp=2u
+* as reqa
 xreq1 R S1AB S1BB req1 VDDA VSS nand3 wn=3u wp=2u
+* as reqa
 xreq2 rb S2AB S2BB req2 VDDA VSS nand3 wn=3u wp=2u
 
 * swap enables
+* 2u/4u: drives two tg NMOS gates (2u each) and the inverter, edge about 1 ns
 xs1a reqb req2 brka S1A VDDA VSS nor3 wn=2u wp=4u
+* 1u/4u: drives two tg PMOS gates (4u each)
 xs1ab S1A S1AB VDDA VSS inv wn=1u wp=4u
+* as s1a
 xs1b reqa req2 brkb S1B VDDA VSS nor3 wn=2u wp=4u
+* as s1ab
 xs1bb S1B S1BB VDDA VSS inv wn=1u wp=4u
+* 4u/8u: drives two tgw NMOS gates (12u each), twice the C1 driver
 xs2a reqb req1 brka S2A VDDA VSS nor3 wn=4u wp=8u
+* 4u/16u: drives two tgw PMOS gates (32u each)
 xs2ab S2A S2AB VDDA VSS inv wn=4u wp=16u
+* as s2a
 xs2b reqa req1 brkb S2B VDDA VSS nor3 wn=4u wp=8u
+* as s2ab
 xs2bb S2B S2BB VDDA VSS inv wn=4u wp=16u
 
 * precharge enables, all closed in hold
+* 3u/2u: three-high pull-down, drives two tg NMOS gates
 xp1a reqa req1 holdn P1A VDDA VSS nand3 wn=3u wp=2u
+* 1u/4u: drives two tg PMOS gates
 xp1ab P1A P1AB VDDA VSS inv wn=1u wp=4u
+* as p1a
 xp1b reqb req1 holdn P1B VDDA VSS nand3 wn=3u wp=2u
+* as p1ab
 xp1bb P1B P1BB VDDA VSS inv wn=1u wp=4u
+* 8u/4u: three-high pull-down for two tgw NMOS gates
 xp2a reqa req2 holdn P2A VDDA VSS nand3 wn=8u wp=4u
+* 4u/16u: drives two tgw PMOS gates
 xp2ab P2A P2AB VDDA VSS inv wn=4u wp=16u
+* as p2a
 xp2b reqb req2 holdn P2B VDDA VSS nand3 wn=8u wp=4u
+* as p2ab
 xp2bb P2B P2BB VDDA VSS inv wn=4u wp=16u
 
 * steering: T1 in range 1, T23 in range 2, PK in reset
+* 2u/6u: drives three tg gates of T1 and its hold; changes only at a range change or reset
 xt1 req2 RST PK T1 VDDA VSS nor3 wn=2u wp=6u
+* 1u/4u: the complements of the same three tg gates
 xt1b T1 T1B VDDA VSS inv wn=1u wp=4u
+* 2u/6u: drives four tg gates of T2, T3 and their holds
 xt23 req1 RST PK T23 VDDA VSS nor3 wn=2u wp=6u
+* 1u/4u: the complements of the same four tg gates
 xt23b T23 T23B VDDA VSS inv wn=1u wp=4u
+* 1.5u/2u: three-high pull-down, one load
 xpkb RST T1B T23B PKB VDDA VSS nand3 wn=1.5u wp=2u
+* 1u/2u: drives one tg, park
 xpk PKB PK VDDA VSS inv wn=1u wp=2u
 
 * wire load estimates
