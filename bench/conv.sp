@@ -2,7 +2,8 @@ conv: whole converter from reset, 10 nA in range 1, then 1 uA in range 2
 .include $ROOT/bench/fixture.spice
 
 * one segment per range, each opened by a reset pulse; current and range change inside the pulse
-* each segment holds three events at 10 us, with a third more time for the slowest corner
+* each segment holds three events at 10 us with room for the slowest corner; in range 2 the
+* first event comes about two periods after the release (20.3 us at ss_cold, 18.4 us at tt)
 isen vrefl iin pwl(0 10n 60.2u 10n 60.21u 1u)
 
 * controls at VDDD levels, 1 ns edges, clock stopped, range forced
@@ -17,7 +18,8 @@ vrst rst_n 0 pwl(0 {vddd} 3u {vddd} 3.001u 0 20u 0 20.001u {vddd}
 .control
 set num_threads=1
 save v(xdut.ev) v(xdut.ph) v(rst_n) v(xdut.xflag)
-tran 10n 101u 0 20n uic
+* maximum step 200 ns, chosen against a run of this deck at 20 ns (note CI budget)
+tran 10n 110u 0 200n uic
 set wr_singlescale
 set wr_vecnames
 wrdata conv.dat v(xdut.ev) v(xdut.ph) v(rst_n) v(xdut.xflag)

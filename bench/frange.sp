@@ -15,7 +15,8 @@ vrst rst_n 0 pwl(0 {vddd} 3u {vddd} 3.001u 0 20u 0 20.001u {vddd})
 .control
 set num_threads=1
 save v(xdut.ev) v(iin) v(vrefl) v(frange) v(rst_n) v(xdut.xflag)
-tran 10n 726.1u 0 20n uic
+* maximum step 200 ns, chosen against a run of this deck at 20 ns (note CI budget)
+tran 10n 726.1u 0 200n uic
 set wr_singlescale
 set wr_vecnames
 wrdata frange.dat v(xdut.ev) v(iin) v(vrefl) v(frange) v(rst_n) v(xdut.xflag)

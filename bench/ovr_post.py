@@ -6,7 +6,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import evmeas
 
 # bench/ovr.sp
-CHANGE = 30e-6
+CHANGE = 26e-6
 CURRENT = 5e-6
 NOMINAL = 10e-12
 
@@ -24,8 +24,10 @@ def main():
         raise evmeas.MeasureError("the input change does not fall between the release and the end")
 
     seen = any(v > logic_threshold for t, v in zip(time, flag) if t > release)
+    # the time from the change to the first event is no whole period; every period after
+    # that event counts, from the first on
     edges = evmeas.rising_edges(time, event, threshold, CHANGE, end)
-    errors = evmeas.charge_errors_pct(evmeas.periods(edges, discard=1, need=5), CURRENT, NOMINAL)
+    errors = evmeas.charge_errors_pct(evmeas.periods(edges, discard=0, need=5), CURRENT, NOMINAL)
     evmeas.report_all([("ovr_seen", 1.0 if seen else 0.0), ("q_err_pct", abs(evmeas.worst_abs(errors)))])
 
 

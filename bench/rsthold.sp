@@ -14,7 +14,8 @@ vrst rst_n 0 pwl(0 {vddd} 3u {vddd} 3.001u 0 20u 0 20.001u {vddd} 35u {vddd} 35.
 .control
 set num_threads=1
 save v(xdut.ev) v(rst_n) v(xdut.xflag)
-tran 10n 219u 0 20n uic
+* maximum step 200 ns, chosen against a run of this deck at 20 ns (note CI budget)
+tran 10n 219u 0 200n uic
 set wr_singlescale
 set wr_vecnames
 wrdata rsthold.dat v(xdut.ev) v(rst_n) v(xdut.xflag)

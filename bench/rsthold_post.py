@@ -21,8 +21,10 @@ def main():
     if held < 0.99 * HOLD:
         raise evmeas.MeasureError(f"reset held {held * 1e6:.3g} us, {HOLD * 1e6:.3g} us expected")
 
+    # the time from the release to the first event is no whole period; every period after
+    # that event counts, from the first on
     edges = evmeas.rising_edges(time, event, threshold, *segments[1])
-    errors = evmeas.charge_errors_pct(evmeas.periods(edges, discard=1, need=5), CURRENT, NOMINAL)
+    errors = evmeas.charge_errors_pct(evmeas.periods(edges, discard=0, need=5), CURRENT, NOMINAL)
     evmeas.report_all([("q_err_pct", abs(evmeas.worst_abs(errors)))])
 
 

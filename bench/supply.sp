@@ -13,7 +13,8 @@ vrst rst_n 0 pwl(0 {vddd} 3u {vddd} 3.001u 0 20u 0 20.001u {vddd} 55u {vddd} 55.
 .control
 set num_threads=1
 save v(xdut.ev) i(vdda)
-tran 10n 100u 0 20n uic
+* maximum step 200 ns, chosen against a run of this deck at 20 ns (note CI budget)
+tran 10n 100u 0 200n uic
 set wr_singlescale
 set wr_vecnames
 wrdata supply.dat v(xdut.ev) i(vdda)

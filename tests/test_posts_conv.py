@@ -4,7 +4,7 @@ import synthetic
 VDD = 3.3
 VDDD = 1.2
 RELEASES = (20e-6, 61e-6)
-ENDS = (60e-6, 101e-6)
+ENDS = (60e-6, 110e-6)
 
 
 def write(folder, range1, range2, phase_flips=True, unknown_at=None):
