@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases through it and reported only faults they could show. A second reading of the plan added R15, and R16 was found while the mirror was sized. The table keeps each finding, the fix, and the test or run that covers it. A run named here is a bench in ``signoff/orcif.toml``, a make target, or a test under ``tests/``; where the part is not built yet, the finding is an open item in ``signoff/pending``.
+The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases through it and reported only faults they could show. A second reading of the plan added R15, and R16 was found while the mirror was sized. R17 to R28 come from the review of the first cut and of the revised plan. The table keeps each finding, the fix, and the test or run that covers it. A run named here is a bench in ``signoff/orcif.toml``, a make target, or a test under ``tests/``; where the part is not built yet, the finding is an open item in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -92,3 +92,63 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - serious
      - The cascodes take their gate from the mirror gate itself (self-biased cascode), with W/L 150 times the units', so the unit drain voltage follows the current and stays equal on both sides. No cascode bias is needed.
      - Mirror ratio from the schematic: 9.98 to 9.99 from 100 nA to 10 uA at tt, ss_cold and ff_hot (dev sweep, see the mirror note); ``ratio`` and ``lin`` benches.
+   * - R17
+     - In range 2 IIN stood at 1.40 V at 1 uA at tt (conv bench), because the plain common gate's source-gate voltage grows with its current; a photodiode forward biased by 0.4 V at 105 C conducts more than the signal.
+     - serious
+     - Regulated common gate (cg) holding CGIN at VREFL from 64 nA to 10 uA, with a switched replica source of about 75 nA in range 1. Not built yet.
+     - iin bench (project row iin_offset, 10 mV), loop bench for the cg loop, frange rows; open items ``cg`` and ``iin`` in ``signoff/pending``.
+   * - R18
+     - The floor bench read about 430 pA of leakage into S at ff_hot, from the PMOS drains of the transmission gates on S and the S plates.
+     - serious
+     - NMOS-only switches (sw) on every node at VREFL, as T-switches, so that no off device sees more than the OTA offset. Not built yet.
+     - ``floor`` bench at ff_hot (row floor_100p, pending); five mismatch samples of it outside CI, not run yet (open item ``sw``).
+   * - R19
+     - Range-1 events carry about 96 fC at tt, so the gain ratio centres near 104 to 105 before mismatch.
+     - serious
+     - Find and remove the charge path (see R25). Not done yet.
+     - ``conv`` at tt (project row range1_charge, 1%, not in ``signoff/orcif.toml`` yet), ``ratio`` (row gain_ratio, pending).
+   * - R20
+     - The loop bench draws its own copy of the integrator, so its phase margin is not the product's.
+     - serious
+     - The loop bench instantiates core1, pair2, steer, cg and mirror as the converter uses them. Not done yet.
+     - ``loop`` bench (row loop_stability); open item ``loop_product`` in ``signoff/pending``.
+   * - R21
+     - CI took 23,400 CPU seconds of ngspice and 60 minutes on 8 cores; on a machine 1.5 times slower lin passed its 60-minute limit and CI failed.
+     - serious
+     - drv rebuilt as a SPICE level of hv gate leaves (156 devices, was 272); each long bench's maximum step chosen against a 20 ns run of it at tt; windows of one discarded interval and two measured periods. The budget per bench is in the note CI budget.
+     - ``.ci/run`` prints each run's CPU time and the total; README keeps them.
+   * - R22
+     - At ss_hot and ss_cold the lin, conv and frange windows ended before the third event, and conv and ovr stopped with "timestep too small" at ss_cold.
+     - serious
+     - Windows sized from the slowest corner (conv range 2 to 110 us after the ss_cold run showed its first event 20.3 us after the release). The ss_cold stop is not mended: it is a Newton failure at isolated states of the regenerative EV loop, described in the note Time step collapse at ss_cold.
+     - every transistor row at all four corners; a run that stops is listed in ``signoff/pending``.
+   * - R23
+     - The cg PMOS with its well at VDDA needs its gate at -0.41 V for 64 nA at ss_cold.
+     - serious
+     - The cg device sits in its own n-well tied to CGIN. Not built yet.
+     - iin bench at ss_cold (open item ``cg``).
+   * - R24
+     - At 64 nA and 105 C the cg loop keeps only 43 to 51 degrees with a 15 to 20 kHz crossover.
+     - serious
+     - Crossover at most 10 kHz, set by a capacitor on the cg gate. Not built yet.
+     - loop bench, cg loop at 64 nA (open item ``cg``).
+   * - R25
+     - The range-1 deficit is a static loss from uncompensated NMOS channel charge of the C1 S-side switches.
+     - serious
+     - C1 S-side switches near minimum, every C2 switch ten copies of the C1 switch. Not built yet.
+     - ``conv`` at tt (range1_charge), ``ratio`` (gain_ratio).
+   * - R26
+     - Shrinking drv alone cannot bring CI to 10,000 CPU seconds.
+     - serious
+     - Budget built per bench as steps x cost x corners; windows of one discarded and two measured events; maximum step as long as a 20 ns reference run allows; the planted fault aims at the startup bench.
+     - ``.ci/run`` CPU-time report; the note CI budget.
+   * - R27
+     - At 20 uA in range 2 the converter still converts, so the EV-high rule never fires and OVR is never set.
+     - minor
+     - OVR also set while range-2 periods are at most 3 clocks. Not built yet.
+     - ``ovr`` bench (prints ovr_seen); logic bench (open item ``logic``).
+   * - R28
+     - With FORCE low and the clock running, the first cut cycles between the ranges after a down-switch, because IIN sits at 1.27 V in range 2 and closing T1 dumps the sensor's surplus charge onto C1.
+     - serious
+     - IIN held at VREFL in range 2 by the regulated common gate (R17, R23). Not built yet.
+     - Auto-ranging whole-circuit runs up and down (open items ``dr1_whole_circuit`` and ``autorange_runs``).
