@@ -71,7 +71,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - At 10 pA a 100 us ramp moves 1 fC, and ngspice's default abstol is 10% of the signal.
      - minor
      - Benches that read picoamperes set abstol to 1 fA or below and scale chgtol.
-     - ``floor`` and ``lin`` decks.
+     - ``floor`` deck (10 pA and 100 pA from ramps, abstol=1e-15, chgtol=1e-17). The ``lin`` deck reads 1 nA and 3 nA and keeps the default tolerances, which gave every point within 0.005 points of a run with the tight ones at tt (note CI budget).
    * - R13
      - The run time was estimated for lin alone; mismatch samples, conv, supply, the model and fault reruns may take one to three CPU hours.
      - minor
