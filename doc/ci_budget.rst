@@ -1,0 +1,138 @@
+CI budget
+=========
+
+The whole of ``.ci/run`` may spend at most 10,000 CPU seconds of ngspice, the planted fault's reruns included, and no single ngspice run may take more than 15 minutes, so that CI fits its 120 minutes on a machine with 2 cores that runs 1.5 times slower than this one. The budget below is therefore kept at about 6,600 CPU seconds here, and every run under 10 minutes here.
+
+Cost of a run
+-------------
+
+A run costs (accepted time points) x (time per point). The time per point grows with the device count (about 7 to 9 ms a point with the 156-device drv of gate leaves, where the first-cut drv of 272 devices cost about 15 ms). The time points come from two sources:
+
+- switching: every event costs 800 to 900 accepted points at the default tolerances (2,000 with abstol=1e-15 and chgtol=1e-17), whatever the maximum step;
+- quiet integration: the window divided by the maximum step.
+
+Windows therefore hold one discarded interval and two measured periods a point, sized from the slowest corner (conv, lin, frange, ratio), or five periods where the review asks for five correct events (rsthold and ovr), and the maximum step is as long as a 20 ns run of the same deck allows.
+
+Maximum step
+------------
+
+Each long deck was run once at tt with a 20 ns maximum step and once at the chosen step, on the schematic, with the same run.sp apart from the step (dev runs under ``signoff sim`` and plain ngspice, 2026-12-23). The CPU times were read while other runs shared the machine, so they compare only roughly. The solver for the chosen-step runs of floor, frange, rsthold and ratio was KLU, which the committed decks do not use; the figures do not depend on it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck (window)
+     - Figure
+     - 20 ns step
+     - Chosen step
+     - CPU s, 20 ns / chosen
+   * - conv (101 us)
+     - q1_err_pct, q2_err_pct
+     - -3.4368, 0.2425
+     - 200 ns: -3.4406, 0.2426
+     - 84 / 70
+   * - lin (724 us)
+     - nonlin_pct, shortfall_10u_pct, err_1n_pct
+     - 2.0217, 2.3095, 0.0414
+     - 200 ns: 2.0216, 2.3089, 0.0404
+     - 863 / 623
+   * - lin, default tolerances (724 us)
+     - nonlin_pct, shortfall_10u_pct, err_1n_pct
+     - 2.0217, 2.3095, 0.0414 (abstol=1e-15, chgtol=1e-17)
+     - 200 ns: 2.0205, 2.3082, 0.0383
+     - 863 / 249
+   * - floor at tt (273.5 us)
+     - err_100p_pct, err_10p_pct
+     - 0.5151, 5.2426
+     - 500 ns: 0.5090, 5.2357
+     - 329 / 150
+   * - floor at tt, 70 C (273.5 us)
+     - err_100p_pct, err_10p_pct
+     - 9.9650, 100.613
+     - 500 ns: 9.9673, 100.66
+     - 381 / 131
+   * - frange (726.1 us)
+     - iin_mv, first_err_pct
+     - 305.51, 65.154
+     - 200 ns: 305.508, 65.162 (500 ns: 305.508, 65.176)
+     - 196 / 73 (500 ns: 66)
+   * - rsthold (219 us)
+     - q_err_pct
+     - 3.4412
+     - 200 ns: 3.4392
+     - 120 / 77
+   * - ratio, sample 1 (105.5 us)
+     - gain_ratio
+     - 104.1
+     - 200 ns: 104.1
+     - 86 / 66
+   * - supply (100 us)
+     - idd_ua
+     - 31.9263
+     - 200 ns: 31.9263
+     - 86 / 62
+   * - ovr (41 us)
+     - q_err_pct
+     - 2.0255
+     - 200 ns: 2.0202
+     - 188 / 196
+
+ovr keeps the 20 ns step: its 4 MHz clock already sets a breakpoint every 125 ns, and the longer step saved nothing. disc, loop and startup are short and keep their own steps. Every chosen step moved its figures by less than 0.01 points (0.05 points for the 10 pA reading at 70 C), far inside the resolution the rows need.
+
+Budget per bench
+----------------
+
+Runs per bench follow the rows it feeds: a row without corners runs at all four, gain_ratio runs 20 mismatch samples at tt, floor runs at ff_hot and at ff_hot with 70 C, supply at tt and disc at ss_hot. The planted start-up fault reruns the startup bench. The estimate takes the chosen-step cost at tt for every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Estimate a run (s)
+     - Estimate (s)
+   * - lin
+     - 4
+     - 250
+     - 1,000
+   * - ratio
+     - 20
+     - 66
+     - 1,320
+   * - ovr
+     - 4
+     - 180
+     - 720
+   * - conv
+     - 4
+     - 75
+     - 300
+   * - rsthold
+     - 4
+     - 77
+     - 310
+   * - frange
+     - 4
+     - 73
+     - 290
+   * - floor
+     - 2
+     - 140
+     - 280
+   * - supply
+     - 1
+     - 62
+     - 60
+   * - disc, loop, startup and the fault's startup reruns
+     - 14
+     - 5 to 40
+     - 200
+   * - all
+     -
+     -
+     - about 4,500
+
+Measured in CI
+--------------
+
+One clean-clone run of ``.ci/run`` on this machine (8 cores, 2026-12-23) spent 4,371 CPU seconds of ngspice, faults included, and its longest run took 254 s (lin at tt); the whole of ``.ci/run`` took 11 minutes 51 seconds. A machine 1.5 times slower would spend about 6,600 s, with its longest run near 6.5 minutes. Per bench: lin 863 s (its ss_cold run stopped at 424 us after 134 s), ratio 1,334 s, ovr 684 s (ss_cold stopped at 24 us after 89 s), rsthold 382 s, frange 356 s, floor 292 s, conv 259 s (ss_cold stopped at 92 us), supply 66 s, disc 37 s, loop 26 s, startup 34 s and the fault's startup reruns 38 s. The README keeps the figures of the latest clean-clone run. Once the ss_cold stops are mended, those three runs would run to their ends and add an estimated 250 s.

@@ -15,27 +15,32 @@ ORCIF is an auto-ranging current-to-frequency converter IP on IHP SG13G2 (sg13_h
 
 ## Results
 
-All figures come from the schematic (no layout is extracted yet), from one run of `.ci/run` on a clean clone on 2026-12-22 (`signoff run signoff/orcif.toml`, every bench at tt, ss_hot, ss_cold and ff_hot). The verdict of that run was not a sign-off: rows still open are listed in `signoff/pending` with their reasons.
+All figures come from the schematic (no layout is extracted yet), from one run of `.ci/run` on a clean clone on 2026-12-23 (`signoff run signoff/orcif.toml`, every bench at tt, ss_hot, ss_cold and ff_hot, gain_ratio with 20 mismatch samples at tt). The verdict of that run was SIGNOFF OPEN, not a sign-off: rows still open are listed in `signoff/pending` with their reasons.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|
-| function_tt (charge per event, both ranges) | 5% at tt | 4.72% | | | | met |
-| function_corners | 20% | 4.72% | no value | no value | 19.45% | open |
-| supply_current | 40 uA at tt | 32.0 uA | | | | met |
-| disc_delay | 10 ns at ss_hot | | 5.04 ns | | | met |
+| function_tt (charge per event, both ranges) | 5% at tt | 3.44% | | | | met |
+| function_corners | 20% | 3.44% | 10.35% | no value (1) | 18.15% | open |
+| supply_current | 40 uA at tt | 31.9 uA | | | | met |
+| disc_delay | 10 ns at ss_hot | | 5.01 ns | | | met |
 | loop_stability | 60 deg | 74.7 deg | 75.0 deg | 75.0 deg | 74.1 deg | met |
 | bias_startup | 50 us | 6.78 us | 3.24 us | 6.30 us | 1.01 us | met |
-| nonlinearity | 2% | 2.02% | no value | no value | 39.2% | open |
-| top_rate | 2% at ss_hot | (2.30%) | no value | | | open |
+| nonlinearity | 2% | 2.02% | 11.8% | no value (1) | 39.1% | open |
+| top_rate | 2% at ss_hot | (2.31%) | 0.93% | | | met |
 | floor_100p | 10% at ff_hot | | | | 430.8% | open |
-| gain_ratio (20 samples at tt) | 95 to 105 | 104.3 to 107.6 | | | | open |
-| reset_recovery (own row) | 20% | 4.72% | 6.12% | 7.48% | 19.45% | met |
-| overrange_recovery (own row) | 20% | 2.32% | 12.21% | no value | 9.28% | open |
-| range_change_iin, range_change_first_period (own rows) | 10 mV, 5% | no value | no value | no value | 241.7 mV, 52.2% | open |
+| floor_10p (stretch, 70 C) | 10% at ff_hot | | | | 1404% | printed |
+| gain_ratio (20 samples at tt) | 95 to 105 | 102.78 to 106.14 | | | | open |
+| reset_recovery (own row) | 20% | 3.44% | 6.15% | 7.58% | 18.16% | met |
+| overrange_recovery (own row) | 20% | 2.04% | 11.33% | no value (1) | 21.1% | open |
+| range_change_iin (own row) | 10 mV | 305.5 mV | 213.5 mV | 345.9 mV | 241.7 mV | open |
+| range_change_first_period (own row) | 5% | 65.2% | 46.6% | 69.4% | 54.5% | open |
+| controller_rules (own row) | 0 | 0 | | | | met |
 
-In the conv bench at tt, range-1 events carry 95.3 fC and range-2 events 10.13 pC of input charge, with the pair alternating at every event. The hysteresis, steady_range, model_agreement, logic and flow rows wait for the Python model, the logic bench and the flow. The planted start-up fault was caught by the bias_startup row.
+(1) ngspice stopped with "timestep too small" at ss_cold (conv at 92.2 us, lin at 424.1 us, ovr at 24.0 us); the cause is open and described in the note Time step collapse at ss_cold.
 
-CPU time of one ngspice run in that CI run (single-threaded): conv 285 to 384 s, lin 1984 to 2402 s, floor 428 to 876 s, frange 333 to 385 s, ovr 178 to 1109 s, ratio 172 to 215 s a sample, rsthold 269 to 334 s, supply 179 s, 23,379 s in all. The disc, loop and startup decks printed no CPU time in that run; at tt under `signoff sim` they take 88 s, 10 s and 12 s. The whole run took 60 minutes on 8 cores, twice the aim of 30, and the lin bench alone takes 33 to 40 minutes of one core.
+In the conv bench at tt, range-1 events carry 96.6 fC and range-2 events 10.02 pC of input charge, with the pair alternating at every event. The hysteresis, steady_range, model_agreement, logic and flow rows wait for the Python model, the logic bench and the flow. The planted start-up fault was caught by the bias_startup row.
+
+CPU time of one ngspice run in that CI run (single-threaded, on this machine): conv 59 to 73 s, lin 227 to 254 s (134 s to the stop at ss_cold), floor 139 and 153 s, frange 83 to 96 s, ovr 180 to 210 s (89 s to the stop at ss_cold), ratio 61 to 76 s a sample, rsthold 85 to 102 s, supply 66 s, disc 37 s, loop 5 to 8 s, startup 8 to 9 s, and the fault's four startup reruns 7 to 11 s; 4,371 s in all, the longest run 254 s. The whole `.ci/run` took 11 minutes 51 seconds on 8 cores. How the windows and steps were chosen is in the note CI budget.
 
 ## Blocks
 
