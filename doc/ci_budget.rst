@@ -135,4 +135,4 @@ Runs per bench follow the rows it feeds: a row without corners runs at all four,
 Measured in CI
 --------------
 
-One clean-clone run of ``.ci/run`` on this machine (8 cores, 2026-12-23) spent 4,371 CPU seconds of ngspice, faults included, and its longest run took 254 s (lin at tt); the whole of ``.ci/run`` took 11 minutes 51 seconds. A machine 1.5 times slower would spend about 6,600 s, with its longest run near 6.5 minutes. Per bench: lin 863 s (its ss_cold run stopped at 424 us after 134 s), ratio 1,334 s, ovr 684 s (ss_cold stopped at 24 us after 89 s), rsthold 382 s, frange 356 s, floor 292 s, conv 259 s (ss_cold stopped at 92 us), supply 66 s, disc 37 s, loop 26 s, startup 34 s and the fault's startup reruns 38 s. The README keeps the figures of the latest clean-clone run. Once the ss_cold stops are mended, those three runs would run to their ends and add an estimated 250 s.
+Two clean-clone runs of ``.ci/run`` on this machine (8 cores, 2026-12-23) gave the same figures. The later one, on the same decks, spent 4,140 CPU seconds of ngspice, faults included, and its longest run took 264 s (lin at ff_hot); the whole of ``.ci/run`` took 10 minutes 27 seconds (the earlier run: 4,371 s, 254 s, 11 minutes 51 seconds). A machine 1.5 times slower would spend about 6,200 to 6,600 s, with its longest run near 6.6 minutes. Per bench in the later run: lin 896 s (its ss_cold run stopped at 424 us after 139 s), ratio 1,407 s, ovr 529 s (ss_cold stopped at 24 us after 68 s), rsthold 299 s, frange 290 s, floor 271 s, conv 256 s (ss_cold stopped at 92 us), supply 68 s, disc 38 s, loop 26 s, startup 30 s and the fault's startup reruns 30 s. The README keeps the figures of the latest clean-clone run. Once the ss_cold stops are mended, those three runs would run to their ends and add an estimated 250 s.

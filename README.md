@@ -40,7 +40,7 @@ All figures come from the schematic (no layout is extracted yet), from one run o
 
 In the conv bench at tt, range-1 events carry 96.6 fC and range-2 events 10.02 pC of input charge, with the pair alternating at every event. The hysteresis, steady_range, model_agreement, logic and flow rows wait for the Python model, the logic bench and the flow. The planted start-up fault was caught by the bias_startup row.
 
-CPU time of one ngspice run in that CI run (single-threaded, on this machine): conv 59 to 73 s, lin 227 to 254 s (134 s to the stop at ss_cold), floor 139 and 153 s, frange 83 to 96 s, ovr 180 to 210 s (89 s to the stop at ss_cold), ratio 61 to 76 s a sample, rsthold 85 to 102 s, supply 66 s, disc 37 s, loop 5 to 8 s, startup 8 to 9 s, and the fault's four startup reruns 7 to 11 s; 4,371 s in all, the longest run 254 s. The whole `.ci/run` took 11 minutes 51 seconds on 8 cores. How the windows and steps were chosen is in the note CI budget.
+CPU time of one ngspice run in that CI run (single-threaded, on this machine): conv 55 to 74 s, lin 233 to 264 s (139 s to the stop at ss_cold), floor 134 and 137 s, frange 66 to 78 s, ovr 136 to 163 s (68 s to the stop at ss_cold), ratio 63 to 83 s a sample, rsthold 64 to 79 s, supply 68 s, disc 38 s, loop 5 to 8 s, startup 7 to 8 s, and the fault's four startup reruns 6 to 8 s; 4,140 s in all, the longest run 264 s. The whole `.ci/run` took 10 minutes 27 seconds on 8 cores. How the windows and steps were chosen is in the note CI budget.
 
 ## Blocks
 
