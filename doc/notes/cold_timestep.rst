@@ -15,6 +15,9 @@ What the runs show
 - Any small change of the path moves the stop to another event or removes it: -39 C instead of -40 C, the KLU solver, rshunt from 1e9 to 1e18, a 2 ns bridge edge, a stopped clock. KLU and rshunt=1e12 passed the power-up case and then stopped the ovr run at 25.2 and 26.9 us; rshunt=1e18 and a stopped clock ran the ovr deck to its end. Taking out the discriminator's hysteresis transistor, or the drv load on EV, also passed the power-up case.
 - Two stack nodes of drv (the series nodes of the keep and req2 gates) sit at -0.3 V after EV falls, held only by their junctions, which conduct almost nothing at -40 C. Tying every such node to a rail through 1 TOhm did not remove the stop.
 
+- Backward Euler (maxord=1) ran past the power-up stop and past 28 us of the ovr case where trtol 7 had stopped at 21.2 us, but at three to six times the cost of a run, which the CI budget cannot carry at every corner.
+- In CI (two clean-clone runs with the same result) conv stops at 92.2 us, lin at 424.1 us and ovr at 24.0 us at ss_cold; every run at the other corners ends.
+
 So the stop is a failure of Newton at isolated states of the regenerative EV loop at -40 C that no tolerance or step size cures. Its cause inside the kit's PSP model or the solver is not known, since the installed ngspice carries no symbols to trace it.
 
 Status
