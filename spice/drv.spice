@@ -3,11 +3,13 @@
 + P1A P1AB P1B P1BB P2A P2AB P2B P2BB T1 T1B T23 T23B PK PKB
 
 * hold and input complements
-* 1u/4u: one load, the hold inverter; slow edge harmless since hold changes only in reset
+* 1u/4u: drives the hold inverter and the four precharge gates; hold changes only in
+* reset and restore, so its edge is not on the event path
 xholdn RST PRE holdn VDDA VSS nor2 wn=1u wp=4u
-* default 0.5u/1u: drives three nor2 inputs, no timing on it
+* default 0.5u/1u: drives the two break gates' nor2 inputs, no timing on it
 xhold holdn hold VDDA VSS inv
-* default: RANGE changes only with the swaps open, so its edge is not timed
+* default: feeds req2's three-high stack; break-before-make at a range change comes from
+* the req interlocks, which wait for the swaps to open, not from this edge
 xrb R rb VDDA VSS inv
 * default: drives one nor2 input
 xphb PH phb VDDA VSS inv
@@ -50,17 +52,17 @@ xreq1 R S1AB S1BB req1 VDDA VSS nand3 wn=3u wp=2u
 xreq2 rb S2AB S2BB req2 VDDA VSS nand3 wn=3u wp=2u
 
 * swap enables
-* 2u/4u: drives two tg NMOS gates (2u each) and the inverter, edge about 1 ns
+* 2u/4u: drives two tg (NMOS 2u and dummy PMOS 2u each) and the inverter
 xs1a reqb req2 brka S1A VDDA VSS nor3 wn=2u wp=4u
-* 1u/4u: drives two tg PMOS gates (4u each)
+* 1u/4u: drives two tg (PMOS 4u and dummy NMOS 1u each) and two req gates
 xs1ab S1A S1AB VDDA VSS inv wn=1u wp=4u
 * as s1a
 xs1b reqa req2 brkb S1B VDDA VSS nor3 wn=2u wp=4u
 * as s1ab
 xs1bb S1B S1BB VDDA VSS inv wn=1u wp=4u
-* 4u/8u: drives two tgw NMOS gates (12u each), twice the C1 driver
+* 4u/8u: drives two tgw NMOS gates (12u each) and the inverter, twice the C1 driver
 xs2a reqb req1 brka S2A VDDA VSS nor3 wn=4u wp=8u
-* 4u/16u: drives two tgw PMOS gates (32u each)
+* 4u/16u: drives two tgw PMOS gates (32u each) and two req gates
 xs2ab S2A S2AB VDDA VSS inv wn=4u wp=16u
 * as s2a
 xs2b reqa req1 brkb S2B VDDA VSS nor3 wn=4u wp=8u
@@ -68,9 +70,9 @@ xs2b reqa req1 brkb S2B VDDA VSS nor3 wn=4u wp=8u
 xs2bb S2B S2BB VDDA VSS inv wn=4u wp=16u
 
 * precharge enables, all closed in hold
-* 3u/2u: three-high pull-down, drives two tg NMOS gates
+* 3u/2u: three-high pull-down, drives two tg (NMOS 2u and dummy PMOS 2u each)
 xp1a reqa req1 holdn P1A VDDA VSS nand3 wn=3u wp=2u
-* 1u/4u: drives two tg PMOS gates
+* 1u/4u: drives two tg (PMOS 4u and dummy NMOS 1u each)
 xp1ab P1A P1AB VDDA VSS inv wn=1u wp=4u
 * as p1a
 xp1b reqb req1 holdn P1B VDDA VSS nand3 wn=3u wp=2u
@@ -94,9 +96,9 @@ xt1b T1 T1B VDDA VSS inv wn=1u wp=4u
 xt23 req1 RST PK T23 VDDA VSS nor3 wn=2u wp=6u
 * 1u/4u: the complements of the same four tg gates
 xt23b T23 T23B VDDA VSS inv wn=1u wp=4u
-* 1.5u/2u: three-high pull-down, one load
+* 1.5u/2u: three-high pull-down; drives the park switch's PMOS side and the PK inverter
 xpkb RST T1B T23B PKB VDDA VSS nand3 wn=1.5u wp=2u
-* 1u/2u: drives one tg, park
+* 1u/2u: drives the park switch's NMOS side and the T1 and T23 gates; reset only, not timed
 xpk PKB PK VDDA VSS inv wn=1u wp=2u
 
 * wire load estimates
