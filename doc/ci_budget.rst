@@ -16,7 +16,7 @@ Windows therefore hold one discarded interval and two measured periods a point, 
 Maximum step
 ------------
 
-Each long deck was run once at tt with a 20 ns maximum step and once at the chosen step, on the schematic, with the same run.sp apart from the step (dev runs under ``signoff sim`` and plain ngspice, 2026-12-23). The CPU times were read while other runs shared the machine, so they compare only roughly. The solver for the chosen-step runs of floor, frange, rsthold and ratio was KLU, which the committed decks do not use; the figures do not depend on it.
+Each long deck was run once at tt with a 20 ns maximum step and once at the chosen step, on the schematic, with the same run.sp apart from the step (dev runs under ``signoff sim`` and plain ngspice, 2026-12-23). The CPU times were read while other runs shared the machine, so they compare only roughly. The solver for the chosen-step runs of lin (200 ns, tight tolerances), floor at tt, frange (200 ns), rsthold and ratio was KLU, which the committed decks do not use; the figures do not depend on it.
 
 .. list-table::
    :header-rows: 1

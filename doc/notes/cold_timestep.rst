@@ -12,7 +12,7 @@ What the runs show
 - The collapse always comes while EV switches or while the discriminator regenerates just before a trip: in the ovr run OUT was at 1.92 V and rising to the 2.0 V threshold, with the preamplifier output D1 falling 0.4 V in 15 ns; in a power-up case EV was rising at 2.9 us with VDDA at 1.6 V. The step grows back to 13 to 15 ns after the last breakpoint, and the next point fails at every smaller step down to the minimum.
 - It is not the co-simulation: with the controller replaced by fixed sources (no XSPICE device in the deck), the power-up case still stops at 2.895 us.
 - It is not a Newton iteration limit or a tolerance: itl4=100 and 200, gmin=1e-10 and 1e-15, abstol=1e-10, vntol=1e-4 and 1e-7, pivtol and pivrel, cshunt, maxord=2 and the XSPICE trtol restored to 7 (`set xtrtol=7`) each stop at the same or another trip.
-- Any small change of the path moves the stop to another event or removes it: -39 C instead of -40 C, the KLU solver, rshunt from 1e9 to 1e18, a 2 ns bridge edge, a stopped clock. KLU and rshunt=1e12 passed the power-up case and then stopped the ovr run at 25.2 and 26.9 us; rshunt=1e18 and a stopped clock ran the ovr deck to its end. Taking out the discriminator's hysteresis transistor, or the drv load on EV, also passed the power-up case.
+- Most small changes of the path move the stop to another event or remove it: -39 C instead of -40 C, the KLU solver, rshunt, a 2 ns bridge edge, a stopped clock. KLU and rshunt=1e12 passed the power-up case and then stopped the ovr run at 25.2 and 26.9 us; rshunt=1e15 stopped the ovr run at the same 23.47 us; rshunt=1e18 and a stopped clock ran the ovr deck to its end. Taking out the discriminator's hysteresis transistor, or the drv load on EV, also passed the power-up case.
 - Two stack nodes of drv (the series nodes of the keep and req2 gates) sit at -0.3 V after EV falls, held only by their junctions, which conduct almost nothing at -40 C. Tying every such node to a rail through 1 TOhm did not remove the stop.
 
 - Backward Euler (maxord=1) ran past the power-up stop and past 28 us of the ovr case where trtol 7 had stopped at 21.2 us, but at three to six times the cost of a run, which the CI budget cannot carry at every corner.
