@@ -15,7 +15,7 @@ ORCIF is an auto-ranging current-to-frequency converter IP on IHP SG13G2 (sg13_h
 
 ## Results
 
-All figures come from the schematic (no layout is extracted yet), from one run of `.ci/run` on a clean clone on 2026-12-23 (`signoff run signoff/orcif.toml`, every bench at tt, ss_hot, ss_cold and ff_hot, gain_ratio with 20 mismatch samples at tt). The verdict of that run was SIGNOFF OPEN, not a sign-off: rows still open are listed in `signoff/pending` with their reasons.
+All figures come from the schematic (no layout is extracted yet), from the second of two runs of `.ci/run` on a clean clone on 2026-12-23 (both gave the same figures) (`signoff run signoff/orcif.toml`, every bench at tt, ss_hot, ss_cold and ff_hot, gain_ratio with 20 mismatch samples at tt). The verdict of that run was SIGNOFF OPEN, not a sign-off: rows still open are listed in `signoff/pending` with their reasons.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|
