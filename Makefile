@@ -4,7 +4,7 @@ XSCHEM_CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(patsubst %,build/xschem/%.spice,$(XSCHEM_CELLS))
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: all netlist rtl sim test signoff clean
+.PHONY: all netlist rtl sim test signoff autorange crossings clean
 
 all: netlist rtl
 
@@ -33,6 +33,14 @@ test:
 
 signoff: all
 	signoff run signoff/orcif.toml
+
+# outside CI; results are recorded in the auto-ranging and crossings documents
+autorange: all
+	signoff sim bench/longruns.toml autorange_up autorange_step --corner tt -j 2 --out build/autorange
+
+CROSSINGS := ss_cold_high,ff_hot_low,tt_cold,tt_hot,ss_cold_rc_fast,ff_hot_rc_slow
+crossings: all
+	signoff sim bench/longruns.toml disc startup loop conv --corner $(CROSSINGS) -j 4 --out build/crossings
 
 clean:
 	rm -rf build

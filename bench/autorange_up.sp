@@ -1,0 +1,23 @@
+autorange_up: from reset at 0.9 uA with the clock running, which must switch up
+.include $ROOT/bench/fixture.spice
+isen vrefl iin 0.9u
+
+* controls at VDDD levels, 1 ns edges, 4 MHz clock from 1 us before the release, FORCE low
+vclk clk 0 pulse(0 {vddd} 19u 1n 1n 124n 250n)
+vforce force 0 0
+vfrange frange 0 0
+* the first reset lasts 17 us so that the bias has started before anything is measured
+vrst rst_n 0 pwl(0 {vddd} 3u {vddd} 3.001u 0 20u 0 20.001u {vddd})
+
+.option method=gear reltol=1e-4
+.control
+set num_threads=1
+save v(evt) v(range) v(ovr) v(iin) v(vrefl) v(xdut.ev) v(rst_n) v(xdut.xflag)
+* range-1 events near 9 MHz, then about 11 us periods in range 2
+tran 10n 70u 0 200n uic
+set wr_singlescale
+set wr_vecnames
+wrdata autorange_up.dat v(evt) v(range) v(ovr) v(iin) v(vrefl) v(xdut.ev) v(rst_n) v(xdut.xflag)
+shell sh $ROOT/bench/cpu.sh
+.endc
+.end
