@@ -6,16 +6,21 @@
 xc1a a1a b1a cap_cmim w=8.11u l=8.11u
 xc1b a1b b1b cap_cmim w=8.11u l=8.11u
 
-* swap switches, dummies toward S
-xsa1 S a1a S1A S1AB VDDA VSS tg
+* S-side swap and precharge, NMOS only
+* 0.3u: near minimum, under 1 fC of channel charge; the swap's charge left on S at break
+* and the precharge's charge left on the plate cancel over one event
+xsa1 S a1a S1A VSS sw w=0.3u
+xsa2 S a1b S1B VSS sw w=0.3u
+* 0.3u: the same device as the swap, so its charge matches the swap's
+xpa1 a1a VREFL P1A VSS sw w=0.3u
+xpa2 a1b VREFL P1B VSS sw w=0.3u
+
+* OUT-side swap, dummies toward OUT
 xsb1 OUT b1a S1A S1AB VDDA VSS tg
-xsa2 S a1b S1B S1BB VDDA VSS tg
 xsb2 OUT b1b S1B S1BB VDDA VSS tg
 
-* precharge to VREFL and VREFH, dummies toward the plates
-xpa1 a1a VREFL P1A P1AB VDDA VSS tg
+* OUT-side precharge to VREFH, dummies toward the plates
 xpb1 b1a VREFH P1A P1AB VDDA VSS tg
-xpa2 a1b VREFL P1B P1BB VDDA VSS tg
 xpb2 b1b VREFH P1B P1BB VDDA VSS tg
 
 xdisc VDDA VSS OUT VREFL VREFH R EV IDISC disc
