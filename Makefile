@@ -4,7 +4,7 @@ XSCHEM_CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(patsubst %,build/xschem/%.spice,$(XSCHEM_CELLS))
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: all netlist rtl sim test signoff clean
+.PHONY: all netlist rtl sim test signoff floor-mismatch clean
 
 all: netlist rtl
 
@@ -33,6 +33,10 @@ test:
 
 signoff: all
 	signoff run signoff/orcif.toml
+
+# five mismatch samples of the floor bench at ff_hot, outside CI; result in doc/floor_mismatch.rst
+floor-mismatch: all
+	signoff sim signoff/orcif.toml floor --samples 5 --corner ff_hot -j 2 --out build/floor_mismatch
 
 clean:
 	rm -rf build

@@ -37,6 +37,7 @@ def main():
         ("q1_err_pct", evmeas.worst_abs(first)),
         ("q2_err_pct", evmeas.worst_abs(second)),
         ("q_err_pct", abs(evmeas.worst_abs(first + second))),
+        ("q1_worst_pct", abs(evmeas.worst_abs(first))),
     ])
 
 

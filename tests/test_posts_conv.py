@@ -93,3 +93,30 @@ def test_missing_and_garbled(tmp_path):
     (tmp_path / "conv.dat").write_text(" time v(xdut.ev)\n 0 0\n 1e-9 abc\n 2e-9 0\n")
     code, _ = posts.run("conv_post.py", tmp_path)
     assert code != 0
+
+
+def test_range1_worst_magnitude_both_orders(tmp_path):
+    # periods of 10.2 us and 9.7 us at 10 nA: +2 % and -3 %, so the worst magnitude is 3 %
+    write(tmp_path, [10e-6, 10.2e-6, 9.7e-6], [10e-6, 10e-6, 10e-6])
+    code, figures = posts.run("conv_post.py", tmp_path)
+    assert code == 0
+    assert abs(figures["q1_worst_pct"] - 3.0) < 0.05
+    write(tmp_path, [10e-6, 9.7e-6, 10.2e-6], [10e-6, 10e-6, 10e-6])
+    code, figures = posts.run("conv_post.py", tmp_path)
+    assert code == 0
+    assert abs(figures["q1_worst_pct"] - 3.0) < 0.05
+
+
+def test_range1_worst_ignores_range2(tmp_path):
+    # a 9 % range-2 error must not reach the range-1 figure, and 0.5 % must not read as 1 %
+    write(tmp_path, [10e-6, 10.05e-6, 10e-6], [10e-6, 9.1e-6, 10e-6])
+    code, figures = posts.run("conv_post.py", tmp_path)
+    assert code == 0
+    assert abs(figures["q1_worst_pct"] - 0.5) < 0.02
+    assert abs(figures["q_err_pct"] - 9.0) < 0.05
+
+
+def test_range1_worst_missing_without_events(tmp_path):
+    write(tmp_path, [10e-6, 20e-6, 20e-6], [10e-6, 10e-6, 10e-6])
+    code, figures = posts.run("conv_post.py", tmp_path)
+    assert code != 0 and "q1_worst_pct" not in figures
