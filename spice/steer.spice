@@ -2,14 +2,10 @@
 .subckt steer IIN S CGIN MOUT VREFL T1 T1B T2 T2B T3 T3B PK PKB VDDA VSS
 
 * T1, middle node held at VREFL while open, NMOS only
-* Six 0.3u devices in series (41 kOhm at tt, 71 kOhm at ss_hot) keep the sensor out of
-* the few-nanosecond dip of S at a range-1 swap, because charge the sensor gives to the
-* dip comes back only over hundreds of nanoseconds. IIN sits up to 6 mV above S at 80 nA.
-xt1a1 IIN iin1 T1 VSS sw w=0.3u
-xt1a2 iin1 iin2 T1 VSS sw w=0.3u
-xt1a3 iin2 iin3 T1 VSS sw w=0.3u
-xt1a4 iin3 iin4 T1 VSS sw w=0.3u
-xt1a5 iin4 m1 T1 VSS sw w=0.3u
+* 0.3u each (14 kOhm in all at tt, 24 kOhm at ss_hot): more resistance keeps the sensor
+* out of the dip of S at a range-1 swap, but above about 20 kOhm at tt the range-1 loop
+* crosses over with the sensor cut off and loses its phase margin
+xt1a IIN m1 T1 VSS sw w=0.3u
 xt1b S m1 T1 VSS sw w=0.3u
 * 0.3u: holds m1 against leakage only
 xt1h m1 VREFL T1B VSS sw w=0.3u
@@ -32,8 +28,4 @@ xpk IIN VREFL PK VSS sw w=0.3u
 * wire load estimates
 cw1 m1 VSS 2f
 cw2 CGIN VSS 5f
-cw3 iin1 VSS 1f
-cw4 iin2 VSS 1f
-cw5 iin3 VSS 1f
-cw6 iin4 VSS 1f
 .ends steer

@@ -15,4 +15,4 @@ C {iopin.sym} -400 -180 0 0 {name=p2 lab=B}
 C {ipin.sym} -400 -160 0 0 {name=p3 lab=EN}
 C {iopin.sym} -400 -140 0 0 {name=p4 lab=VSS}
 C {code_shown.sym} -400 -80 0 0 {name=sizes only_toplevel=false value=".param w=0.3u"}
-T {default size, near minimum, under 1 fC of channel charge; an instance's w overrides it in ngspice} -400 -100 0 0 0.15 0.15 {}
+T {default 0.3 um, near minimum: 6.8 to 11.8 kOhm at VREFL over the corners, 0.7 fC left on a 100 fF plate when it opens at tt; an instance's w overrides it} -400 -100 0 0 0.15 0.15 {}
