@@ -7,8 +7,8 @@ xc1a a1a b1a cap_cmim w=8.11u l=8.11u
 xc1b a1b b1b cap_cmim w=8.11u l=8.11u
 
 * S-side swap and precharge, NMOS only
-* 0.3u: near minimum, under 1 fC of channel charge; the swap's charge left on S at break
-* and the precharge's charge left on the plate cancel over one event
+* 0.3u: near minimum, 0.7 fC of channel charge left on the plate; what the swap takes away
+* on the outgoing plate and the precharge leaves on the incoming plate cancel over one event
 xsa1 S a1a S1A VSS sw w=0.3u
 xsa2 S a1b S1B VSS sw w=0.3u
 * 0.3u: the same device as the swap, so its charge matches the swap's

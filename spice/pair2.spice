@@ -27,7 +27,7 @@ xc2b9 a2b b2b cap_cmim w=8.11u l=8.11u
 * channel charge scales with the capacitor and cancels in the gain ratio.
 
 * S-side swap and precharge, NMOS only
-* 0.3u each, as the C1 S-side switches; ten in parallel give 1.4 to 2.6 kOhm at VREFL
+* 0.3u each, as the C1 S-side switches; ten in parallel give 0.7 to 1.2 kOhm at VREFL
 xsa1_0 S a2a S2A VSS sw w=0.3u
 xsa1_1 S a2a S2A VSS sw w=0.3u
 xsa1_2 S a2a S2A VSS sw w=0.3u
