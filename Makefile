@@ -4,7 +4,7 @@ XSCHEM_CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(patsubst %,build/xschem/%.spice,$(XSCHEM_CELLS))
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: all netlist rtl sim test signoff autorange crossings clean
+.PHONY: all netlist rtl sim test signoff autorange crossings floor-mismatch clean
 
 all: netlist rtl
 
@@ -41,6 +41,10 @@ autorange: all
 CROSSINGS := ss_cold_high,ff_hot_low,tt_cold,tt_hot,ss_cold_rc_fast,ff_hot_rc_slow
 crossings: all
 	signoff sim bench/longruns.toml disc startup loop conv --corner $(CROSSINGS) -j 4 --out build/crossings
+
+# five mismatch samples of the floor bench at ff_hot, outside CI; result in doc/floor_mismatch.rst
+floor-mismatch: all
+	signoff sim signoff/orcif.toml floor --samples 5 --corner ff_hot -j 2 --out build/floor_mismatch
 
 clean:
 	rm -rf build

@@ -1,22 +1,29 @@
 * input steering: T1 to S, T2 to the common gate, T3 from the mirror, park
 .subckt steer IIN S CGIN MOUT VREFL T1 T1B T2 T2B T3 T3B PK PKB VDDA VSS
 
-* T1, middle node held at VREFL while open
-xt1a IIN m1 T1 T1B VDDA VSS tg
-xt1b S m1 T1 T1B VDDA VSS tg
-xt1h m1 VREFL T1B T1 VDDA VSS tg
+* T1, middle node held at VREFL while open, NMOS only
+* 0.3u each (14 kOhm in all at tt, 24 kOhm at ss_hot): more resistance keeps the sensor
+* out of the dip of S at a range-1 swap, but above about 20 kOhm at tt the range-1 loop
+* crosses over with the sensor cut off and loses its phase margin
+xt1a IIN m1 T1 VSS sw w=0.3u
+xt1b S m1 T1 VSS sw w=0.3u
+* 0.3u: holds m1 against leakage only
+xt1h m1 VREFL T1B VSS sw w=0.3u
 
 * T2; holding CGIN at VREFL in range 1 lets the common gate draw its replica current
 * through the mirror, which keeps the mirror awake for an up-switch
 xt2 CGIN IIN T2 T2B VDDA VSS tg
 xt2h CGIN VREFL T2B T2 VDDA VSS tg
 
-* T3, mirror output held at VREFL while open
-xt3 S MOUT T3 T3B VDDA VSS tg
-xt3h MOUT VREFL T3B T3 VDDA VSS tg
+* T3, mirror output held at VREFL while open, NMOS only
+* 0.3u: MOUT is a current-source output, so 12 mV of drop at 1 uA costs nothing
+xt3 S MOUT T3 VSS sw w=0.3u
+* 0.3u: the mirror's range-1 current is a few nanoamperes
+xt3h MOUT VREFL T3B VSS sw w=0.3u
 
 * park, during reset only
-xpk IIN VREFL PK PKB VDDA VSS tg
+* 0.3u: 7 to 12 kOhm clears the 10 pF sensor well inside the reset pulse
+xpk IIN VREFL PK VSS sw w=0.3u
 
 * wire load estimates
 cw1 m1 VSS 2f
