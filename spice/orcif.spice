@@ -7,7 +7,8 @@ xota VDDA VSS VREFL s out iota ota
 xcore1 s out VREFL VREFH ra ev s1a s1ab s1b s1bb p1a p1ab p1b p1bb idisc VDDA VSS core1
 xpair2 s out VREFL s2a s2ab s2b s2bb p2a p2ab p2b p2bb VDDA VSS pair2
 xsteer IIN s cgin mout VREFL t1 t1b t23 t23b t23 t23b pk pkb VDDA VSS steer
-xmirror VDDA VSS cgin mout VREFL icg mirror
+xcg cgin cgin VREFL t23b t23 VDDA VSS cgout icg tap cg
+xmirror cgout mout VSS tap mirror
 
 xdrv VDDA VSS ev ph ra rst pre s1a s1ab s1b s1bb s2a s2ab s2b s2bb
 + p1a p1ab p1b p1bb p2a p2ab p2b p2bb t1 t1b t23 t23b pk pkb drv

@@ -6,10 +6,13 @@ xt1a IIN m1 T1 T1B VDDA VSS tg
 xt1b S m1 T1 T1B VDDA VSS tg
 xt1h m1 VREFL T1B T1 VDDA VSS tg
 
-* T2; holding CGIN at VREFL in range 1 lets the common gate draw its replica current
-* through the mirror, which keeps the mirror awake for an up-switch
-xt2 CGIN IIN T2 T2B VDDA VSS tg
-xt2h CGIN VREFL T2B T2 VDDA VSS tg
+* T2, middle node held at VREFL while open; the cg loop holds CGIN in both ranges.
+* 20 um halves keep the drop under 3.5 mV at 10 uA on every corner. The half-size dummy
+* on IIN takes back the channel charge that T2 leaves on the sensor when it opens.
+xt2a IIN m2 T2 VSS sw w=20u
+xt2b m2 CGIN T2 VSS sw w=20u
+xt2h m2 VREFL T2B VSS sw
+xt2d IIN IIN T2B VSS sw w=10u
 
 * T3, mirror output held at VREFL while open
 xt3 S MOUT T3 T3B VDDA VSS tg
@@ -21,4 +24,5 @@ xpk IIN VREFL PK PKB VDDA VSS tg
 * wire load estimates
 cw1 m1 VSS 2f
 cw2 CGIN VSS 5f
+cw3 m2 VSS 2f
 .ends steer

@@ -63,35 +63,17 @@ C {lab_pin.sym} 1820 0 0 1 {name=l33 lab=VDDA}
 C {lab_pin.sym} 1780 0 0 0 {name=l34 lab=PG}
 T {about half of MP2: 0.5 uA} 1740 42 0 0 0.15 0.15 {}
 C {hvp.sym} 720 -600 0 0 {name=MSU1 w=0.3u l=150u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u}
-C {lab_pin.sym} 740 -570 0 1 {name=l35 lab=SU1}
+C {lab_pin.sym} 740 -570 0 1 {name=l35 lab=ST}
 C {lab_pin.sym} 740 -630 0 1 {name=l36 lab=VDDA}
 C {lab_pin.sym} 740 -600 0 1 {name=l37 lab=VDDA}
 C {lab_pin.sym} 700 -600 0 0 {name=l38 lab=VSS}
-T {always on: 50 nA for the four} 660 -558 0 0 0.15 0.15 {}
-C {hvp.sym} 720 -400 0 0 {name=MSU2 w=0.3u l=150u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u}
-C {lab_pin.sym} 740 -370 0 1 {name=l39 lab=SU2}
-C {lab_pin.sym} 740 -430 0 1 {name=l40 lab=SU1}
-C {lab_pin.sym} 740 -400 0 1 {name=l41 lab=VDDA}
-C {lab_pin.sym} 700 -400 0 0 {name=l42 lab=VSS}
-T {always on: 50 nA for the four} 660 -358 0 0 0.15 0.15 {}
-C {hvp.sym} 720 -200 0 0 {name=MSU3 w=0.3u l=150u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u}
-C {lab_pin.sym} 740 -170 0 1 {name=l43 lab=SU3}
-C {lab_pin.sym} 740 -230 0 1 {name=l44 lab=SU2}
-C {lab_pin.sym} 740 -200 0 1 {name=l45 lab=VDDA}
-C {lab_pin.sym} 700 -200 0 0 {name=l46 lab=VSS}
-T {always on: 50 nA for the four} 660 -158 0 0 0.15 0.15 {}
-C {hvp.sym} 720 0 0 0 {name=MSU4 w=0.3u l=150u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u}
-C {lab_pin.sym} 740 30 0 1 {name=l47 lab=ST}
-C {lab_pin.sym} 740 -30 0 1 {name=l48 lab=SU3}
-C {lab_pin.sym} 740 0 0 1 {name=l49 lab=VDDA}
-C {lab_pin.sym} 700 0 0 0 {name=l50 lab=VSS}
-T {always on: 50 nA for the four} 660 42 0 0 0.15 0.15 {}
+T {always on, one device: a stack of long devices drew its inner nodes far below VSS in the supply ramp (kit models) and stopped converter runs} 660 -558 0 0 0.15 0.15 {}
 C {hvn.sym} 720 400 0 0 {name=MSN w=10u l=2u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u}
 C {lab_pin.sym} 740 370 0 1 {name=l51 lab=ST}
 C {lab_pin.sym} 740 430 0 1 {name=l52 lab=VSS}
 C {lab_pin.sym} 740 400 0 1 {name=l53 lab=VSS}
 C {lab_pin.sym} 700 400 0 0 {name=l54 lab=NG}
-T {a quarter of MN1, outruns the stack} 660 442 0 0 0.15 0.15 {}
+T {a quarter of MN1, outruns the pull-up} 660 442 0 0 0.15 0.15 {}
 C {hvn.sym} 1080 0 0 0 {name=MS1 w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u}
 C {lab_pin.sym} 1100 -30 0 1 {name=l55 lab=PG}
 C {lab_pin.sym} 1100 30 0 1 {name=l56 lab=NG}

@@ -4,45 +4,30 @@ K {}
 V {}
 S {}
 E {}
-C {iopin.sym} -400 -400 0 0 {name=p0 lab=VDDA}
-C {iopin.sym} -400 -380 0 0 {name=p1 lab=VSS}
+C {iopin.sym} -400 -400 0 0 {name=p1 lab=VSS}
 C {iopin.sym} -400 -360 0 0 {name=p2 lab=IN}
 C {iopin.sym} -400 -340 0 0 {name=p3 lab=OUT}
-C {iopin.sym} -400 -320 0 0 {name=p4 lab=VREFL}
-C {iopin.sym} -400 -300 0 0 {name=p5 lab=ICG}
-C {hvp.sym} 0 -300 0 0 {name=MR w=20u l=2u ng=1 ad=6.8p as=6.8p pd=40.68u ps=40.68u}
-C {lab_pin.sym} 20 -270 0 1 {name=l1 sig_type=std_logic lab=ICG}
-C {lab_pin.sym} -20 -300 0 0 {name=l2 sig_type=std_logic lab=ICG}
-C {lab_pin.sym} 20 -330 0 1 {name=l3 sig_type=std_logic lab=VREFL}
-C {lab_pin.sym} 20 -300 0 1 {name=l4 sig_type=std_logic lab=VDDA}
-T {replica of MCG: source at VREFL, 70 nA from ICG; 40 um2 keeps its offset to MCG near 1 mV} 60 -340 0 0 0.2 0.2 {}
-C {hvp.sym} 300 -300 0 0 {name=MCG w=20u l=2u ng=1 ad=6.8p as=6.8p pd=40.68u ps=40.68u}
-C {lab_pin.sym} 320 -270 0 1 {name=l5 sig_type=std_logic lab=G}
-C {lab_pin.sym} 280 -300 0 0 {name=l6 sig_type=std_logic lab=ICG}
-C {lab_pin.sym} 320 -330 0 1 {name=l7 sig_type=std_logic lab=IN}
-C {lab_pin.sym} 320 -300 0 1 {name=l8 sig_type=std_logic lab=VDDA}
-T {holds IN within a few mV of VREFL from 64 to 80 nA; Vsd stays above 0.35 V up to 20 uA} 360 -340 0 0 0.2 0.2 {}
 C {hvn.sym} 0 0 0 0 {name=MCI[9:0] w=50u l=2u ng=5 ad=11p as=11p pd=62.2u ps=62.2u}
-C {lab_pin.sym} 20 -30 0 1 {name=l9 sig_type=std_logic lab=G}
-C {lab_pin.sym} -20 0 0 0 {name=l10 sig_type=std_logic lab=G}
+C {lab_pin.sym} 20 -30 0 1 {name=l9 sig_type=std_logic lab=IN}
+C {lab_pin.sym} -20 0 0 0 {name=l10 sig_type=std_logic lab=IN}
 C {lab_pin.sym} 20 30 0 1 {name=l11 sig_type=std_logic lab=DIN}
 C {lab_pin.sym} 20 0 0 1 {name=l12 sig_type=std_logic lab=VSS}
-T {cascode, gate at G: W/L 150 times the units' keeps unit Vds at 50 to 180 mV without a bias} 60 -40 0 0 0.2 0.2 {}
+T {cascode, gate at IN: W/L 150 times the units' keeps unit Vds at 50 to 180 mV without a bias} 60 -40 0 0 0.2 0.2 {}
 C {hvn.sym} 0 150 0 0 {name=MI[39:0] w=4u l=25u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u}
 C {lab_pin.sym} 20 120 0 1 {name=l13 sig_type=std_logic lab=DIN}
-C {lab_pin.sym} -20 150 0 0 {name=l14 sig_type=std_logic lab=G}
+C {lab_pin.sym} -20 150 0 0 {name=l14 sig_type=std_logic lab=IN}
 C {lab_pin.sym} 20 180 0 1 {name=l15 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 150 0 1 {name=l16 sig_type=std_logic lab=VSS}
-T {100 um2 units, W/L 0.16 so G stays above 0.3 V at 80 nA, ff_hot} 60 110 0 0 0.2 0.2 {}
+T {100 um2 units, W/L 0.16 so IN stays above 0.3 V at 80 nA, ff_hot} 60 110 0 0 0.2 0.2 {}
 C {hvn.sym} 400 0 0 0 {name=MCO w=50u l=2u ng=5 ad=11p as=11p pd=62.2u ps=62.2u}
 C {lab_pin.sym} 420 -30 0 1 {name=l17 sig_type=std_logic lab=OUT}
-C {lab_pin.sym} 380 0 0 0 {name=l18 sig_type=std_logic lab=G}
+C {lab_pin.sym} 380 0 0 0 {name=l18 sig_type=std_logic lab=IN}
 C {lab_pin.sym} 420 30 0 1 {name=l19 sig_type=std_logic lab=DOUT}
 C {lab_pin.sym} 420 0 0 1 {name=l20 sig_type=std_logic lab=VSS}
 T {one of the input cascodes' size, so DOUT tracks DIN} 460 -40 0 0 0.2 0.2 {}
 C {hvn.sym} 400 150 0 0 {name=MO[3:0] w=4u l=25u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u}
 C {lab_pin.sym} 420 120 0 1 {name=l21 sig_type=std_logic lab=DOUT}
-C {lab_pin.sym} 380 150 0 0 {name=l22 sig_type=std_logic lab=G}
+C {lab_pin.sym} 380 150 0 0 {name=l22 sig_type=std_logic lab=IN}
 C {lab_pin.sym} 420 180 0 1 {name=l23 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 420 150 0 1 {name=l24 sig_type=std_logic lab=VSS}
 T {4 units against 40: ratio sigma about 1.1% at A_VT 7 mV um} 460 110 0 0 0.2 0.2 {}
@@ -59,4 +44,11 @@ T {wire load estimate, OUT to T3} 1140 -10 0 0 0.2 0.2 {}
 C {capa.sym} 1300 0 0 0 {name=CW2 m=1 value=20f}
 C {lab_pin.sym} 1300 -30 0 1 {name=l31 sig_type=std_logic lab=IN}
 C {lab_pin.sym} 1300 30 0 1 {name=l32 sig_type=std_logic lab=VSS}
-T {wire load estimate, IN to T2} 1340 -10 0 0 0.2 0.2 {}
+T {wire load estimate, IN from the cg drain} 1340 -10 0 0 0.2 0.2 {}
+C {iopin.sym} -400 -320 0 0 {name=p4 lab=TAP}
+C {hvn.sym} 800 -150 0 0 {name=MTAP w=4u l=25u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u}
+C {lab_pin.sym} 820 -180 0 1 {name=l33 sig_type=std_logic lab=TAP}
+C {lab_pin.sym} 780 -150 0 0 {name=l34 sig_type=std_logic lab=IN}
+C {lab_pin.sym} 820 -120 0 1 {name=l35 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 820 -150 0 1 {name=l36 sig_type=std_logic lab=VSS}
+T {one unit, IN/40 for the cg amplifier's tail; outside the ratio, so no cascode} 860 -190 0 0 0.2 0.2 {}
