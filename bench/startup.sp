@@ -22,9 +22,7 @@ cev ev 0 15f
 xcasa icas icas cas 0 sg13_hv_nmos w=1u l=4u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xcasb cas cas 0 0 sg13_hv_nmos w=1u l=4u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
-* cg loop as in reset: IIN parked, T1, T2 and T3 open, replica on
-csen iin vrefl 10p
-rsen iin vrefl 100G
+* cg loop as in reset: T1, T2 and T3 open, replica on; IIN is parked, so the sensor is left out
 xsteer iin vrefl cgin mout vrefl 0 vdda 0 vdda 0 vdda vdda 0 vdda 0 steer
 xcgdut cgin cgin vrefl vdda 0 vdda 0 cgout icg tap cg
 xmirror cgout mirror_out 0 tap mirror

@@ -25,7 +25,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
    * - R3
      - An up-switch at 80 nA moves IIN from VREFL to an NMOS gate voltage, so the 10 pF sensor gives 40 to 70% of a range-2 event to the mirror, and again at every change. A mirror woken from zero takes about 125 us, so the first range-2 period passes 625 clocks and the down rule fires at once.
      - serious
-     - A PMOS common-gate stage holds IIN near VREFL. In range 1 its source is held at VREFL by the T2 hold switch, so it draws its replica current (about 70 nA) through the mirror and keeps it awake. T3 holds the mirror output at VREFL while open. The park switch acts only in reset.
+     - The regulated common gate (cg) holds CGIN, and with T2 closed IIN, at VREFL. In range 1 a switched replica source of about 75 nA feeds CGIN, so the loop keeps running and the mirror stays awake. T3 holds the mirror output at VREFL while open. The park switch acts only in reset.
      - ``frange`` bench (rows range_change_iin, 10 mV, and range_change_first_period, 5%).
    * - R4
      - At 10 uA, ss_hot, the OTA sources about 1.1 uA through C2, so S sits Iout/Gm1 below VREFL at every crossing and each event carries 1.1 to 2.6% more charge, breaking top_rate and nonlinearity.
@@ -95,8 +95,8 @@ The plan was reviewed before design work by reviewers who had no part in it. The
    * - R17
      - In range 2 IIN stood at 1.40 V at 1 uA at tt (conv bench), because the plain common gate's source-gate voltage grows with its current; a photodiode forward biased by 0.4 V at 105 C conducts more than the signal.
      - serious
-     - Regulated common gate (cg) holding CGIN at VREFL from 64 nA to 10 uA, with a switched replica source of about 75 nA in range 1. Not built yet.
-     - iin bench (project row iin_offset, 10 mV), loop bench for the cg loop, frange rows; open items ``cg`` and ``iin`` in ``signoff/pending``.
+     - Regulated common gate (cg) holding CGIN at VREFL from 64 nA to 10 uA, with a switched replica source of about 75 nA in range 1 (design in ``doc/cg.rst``).
+     - ``iin`` bench (project row iin_offset, 10 mV), ``loop`` bench for the cg loop at 64 nA and 10 uA, ``startup`` bench for the cg loop, ``frange`` rows.
    * - R18
      - The floor bench read about 430 pA of leakage into S at ff_hot, from the PMOS drains of the transmission gates on S and the S plates.
      - serious
@@ -125,13 +125,13 @@ The plan was reviewed before design work by reviewers who had no part in it. The
    * - R23
      - The cg PMOS with its well at VDDA needs its gate at -0.41 V for 64 nA at ss_cold.
      - serious
-     - The cg device sits in its own n-well tied to CGIN. Not built yet.
-     - iin bench at ss_cold (open item ``cg``).
+     - The cg device sits in its own n-well tied to CGIN.
+     - ``iin`` bench at ss_cold (project row iin_offset).
    * - R24
      - At 64 nA and 105 C the cg loop keeps only 43 to 51 degrees with a 15 to 20 kHz crossover.
      - serious
-     - Crossover at most 10 kHz, set by a capacitor on the cg gate. Not built yet.
-     - loop bench, cg loop at 64 nA (open item ``cg``).
+     - Crossover set by a capacitor on the cg gate, 5 to 7 kHz at 64 nA in the loop bench. The amplifier tail follows the input, so the crossover rises with the CGIN pole at higher currents (about 200 kHz at 10 uA).
+     - ``loop`` bench, cg loop at 64 nA and 10 uA (row loop_stability).
    * - R25
      - The range-1 deficit is a static loss from uncompensated NMOS channel charge of the C1 S-side switches.
      - serious

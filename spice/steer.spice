@@ -7,12 +7,14 @@ xt1b S m1 T1 T1B VDDA VSS tg
 xt1h m1 VREFL T1B T1 VDDA VSS tg
 
 * T2, middle node held at VREFL while open; the cg loop holds CGIN in both ranges.
-* 20 um halves keep the drop under 3.5 mV at 10 uA on every corner. The half-size dummy
-* on IIN takes back the channel charge that T2 leaves on the sensor when it opens.
+* 20 um halves keep the drop under 3.5 mV at 10 uA on every corner. The dummies give back
+* the channel charge that T2 takes from the sensor when it closes; the half-size one on IIN
+* also takes back what T2 leaves on the sensor when it opens.
 xt2a IIN m2 T2 VSS sw w=20u
 xt2b m2 CGIN T2 VSS sw w=20u
 xt2h m2 VREFL T2B VSS sw
 xt2d IIN IIN T2B VSS sw w=10u
+xt2e CGIN CGIN T2B VSS sw w=20u
 
 * T3, mirror output held at VREFL while open
 xt3 S MOUT T3 T3B VDDA VSS tg

@@ -1,0 +1,74 @@
+Regulated common gate
+=====================
+
+In range 2 the sensor current passes through T2 into the regulated common gate (cg) and from there into the 10:1 mirror. The cg holds its source node CGIN at VREFL from 64 nA to 10 uA, so the photodiode stays at zero bias in both ranges and no sensor charge moves at a range change. In range 1 a switched replica source feeds CGIN in place of the sensor, so the same loop keeps running and the mirror stays at its operating point near the up-switch current.
+
+The common-gate device MCG is a PMOS in its own n-well tied to CGIN. Its gate is driven by an auxiliary amplifier that compares CGIN with VREFL, and a cap_cmim capacitor on the gate sets the loop crossover. The drain of MCG is the mirror input.
+
+Pins
+----
+
+====== ===== ===================================================================
+Pin    Dir   Function
+====== ===== ===================================================================
+CGIN   inout source of MCG, n-well of MCG, replica output; T2 joins it to IIN
+SENSE  in    amplifier input, tied to CGIN at the top level (Kelvin tap, also the loop probe point)
+OUT    inout drain of MCG, to the mirror input
+VREFL  in    reference for the amplifier
+ICG    inout bias current from the bias cell (sink, about 70 nA at tt)
+TAP    inout copy of the mirror input current (IN/40) from the mirror's tap unit
+RANGE1 in    high in range 1 and in reset (T23B of drv), enables the replica
+RANGE2 in    high in range 2 (T23 of drv), removes the range-1 tail
+VDDA   inout supply
+VSS    inout ground
+====== ===== ===================================================================
+
+Design
+------
+
+The amplifier is a PMOS pair (MIN1 on SENSE, MIN2 on VREFL) with an NMOS mirror load. Its output is the gate of MCG, which must reach down to 0.18 V (10 uA at ss_cold) and up to 0.77 V (64 nA at ff_hot). MCG is 80 um / 1 um, so its gate stays high enough for the load device to keep its gain at 10 uA and ss_cold. With the well at the source, MCG has no back bias.
+
+The loop has two poles: the amplifier output with the gate capacitor, and CGIN, where the 10 pF sensor meets the transconductance of MCG. The second pole moves with the input current, from about 18 kHz at 64 nA and 105 C to several megahertz at 10 uA. The amplifier tail therefore follows the input. A fixed tail of about 1 nA (ICG/67) keeps the loop alive with no input, and an adaptive tail of IN/4, taken from a tap unit on the mirror gate, raises the crossover and the slew rate with the current. A series device MLIM limits the adaptive tail to about 560 nA, so the amplifier stays under 1 uA at 10 uA. The gate capacitor of 5.5 pF (four 30 um x 30 um cap_cmim) sets the crossover near 5 kHz at 64 nA, where the margin is smallest.
+
+In range 1 CGIN carries no sensor, so its pole lies far above any crossover. A range-1 tail of about 3 ICG is added there, which lets the loop start from power-up in about 15 us and hold CGIN quickly after a down-switch. It is removed by RANGE2 before the sensor is connected.
+
+The replica source is a PMOS copy of the ICG diode, about 75 nA at tt, switched onto CGIN by an NMOS (0.5 um / 1 um) with its gate on RANGE1. No PMOS drain sits on CGIN: in range 2 the switch is off with its gate at VSS and its channel at 1.0 V, the case that leaks about 0.02 pA at ff_hot in the kit notes, against 64 nA. The replica follows the bias cell, so it moves with temperature like ICG (roughly 55 to 95 nA over the corners).
+
+T2 in the steering block is an NMOS T-switch of the sw leaf. Its two series halves are 20 um wide, so the drop at 10 uA stays near 2 mV (the difference between IIN and CGIN in the iin runs below). A half-size dummy on IIN, driven by T2B, takes back part of the channel charge that T2 leaves on the sensor when it opens.
+
+Sizes
+-----
+
+====== ================== ==================================================================
+Device Size (W / L)       Reason
+====== ================== ==================================================================
+MCG    80 um / 1 um, ng 8 gate above 0.17 V at 10 uA and ss_cold; own n-well on CGIN
+CC1-4  30 um x 30 um each 5.5 pF on the gate, crossover near 5 kHz at 64 nA
+MIN1-2 40 um / 2 um, ng 4 weak inversion up to the largest adaptive tail
+MLD1-2 8 um / 10 um       low saturation voltage, gain kept at 0.18 V on the gate
+MBI    4 um / 8 um        ICG diode, reference of the tails and the replica
+MTF    0.3 um / 40 um     fixed tail, about 1 nA
+MTD    1 um / 4 um        TAP diode; small gates so the tail follows a step within 2 us
+MTA    10 um / 4 um       adaptive tail, IN/4
+MLIM   32 um / 8 um, ng 4 limit of the adaptive tail, about 8 ICG
+MBO    12 um / 8 um, ng 2 range-1 tail, about 3 ICG
+MBS    1 um / 1 um        opens the range-1 tail in range 2
+MRP    3.8 um / 8 um      replica, about 75 nA at tt
+MRS    0.5 um / 1 um      replica switch, NMOS so that CGIN carries no PMOS drain
+====== ================== ==================================================================
+
+The mirror keeps its 40 input and 4 output units of 100 um2, each its own instance, its self-biased cascodes and its dummies. The plain common gate and its bias diode are gone, and one extra unit (MTAP) on the mirror gate supplies TAP. It lies outside the ratio and needs no cascode.
+
+Results
+-------
+
+All figures come from the schematic, in dev runs of ``signoff sim`` (one bench at one corner).
+
+RESULTS_TABLE
+
+Limitations
+-----------
+
+The mirror input carries about 7 pF of gate, so after power-up the replica needs about 50 us to bring the mirror to its operating point, and the cg loop itself about 15 us. The frange bench switches up 17 us after the supply ramp, before either has settled, which sets its figures at tt (see the results). A range change well after power-up is shown by the late up-switch run.
+
+At a range change the replica and the sensor exchange places at CGIN. CGIN moves by about the difference of the two currents over the transconductance of MCG (nUT ln of their ratio), a few millivolts when the replica is within 10% of the sensor current, and the loop removes it within a few tens of microseconds at 64 nA. Because the replica follows the bias cell, the difference is largest at the temperature extremes.
