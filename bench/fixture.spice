@@ -6,10 +6,12 @@
 .include $ROOT/spice/drv.spice
 .include $ROOT/spice/ctrl_cosim.spice
 
-* supplies and references ramp up together from zero over 5 us, so no junction is forward
+* supplies and references ramp up from zero over 5 us, so no junction is forward
 * biased on the way; the run starts without an operating point
+* a bench that brings VDDD up after VDDA sets vddd_delay after including this file
+.param vddd_delay=0
 vdda vdda 0 pwl(0 0 0.5u 0 5u {vdd})
-vddd vddd 0 pwl(0 0 0.5u 0 5u {vddd})
+vddd vddd 0 pwl(0 0 {0.5u + vddd_delay} 0 {5u + vddd_delay} {vddd})
 
 vrefh refh 0 pwl(0 0 0.5u 0 5u 2.0)
 rrefh refh vrefh 1k

@@ -16,8 +16,13 @@ xdrv VDDA VSS ev ph ra rst pre s1a s1ab s1b s1bb s2a s2ab s2b s2bb
 xlsev VDDA VDDD VSS ev evd lsdn
 xlsph VDDA VDDD VSS phd ph lsup
 xlsra VDDA VDDD VSS rseld ra lsup
-xlsrs VDDA VDDD VSS holdd rst lsup
+xlsrs VDDA VDDD VSS holdd rstreq lsup
 xlspr VDDA VDDD VSS restored pre lsup
+
+* the power-on hold keeps drv in reset while VDDD is absent, whatever the shifters show,
+* and the controller's own reset takes over once VDDD is up
+xpor VDDA VDDD VSS rstreq rst por
+cwrq rstreq VSS 5f
 
 xctrl VDDD VSS CLK RST_N FORCE FRANGE evd phd rseld holdd restored EVT RANGE OVR xflag ctrl_cosim
 

@@ -1,0 +1,25 @@
+pwrup: VDDA up 50 us before VDDD with 10 nA flowing, then a reset pulse
+.include $ROOT/bench/fixture.spice
+.param vddd_delay=50u
+isen vrefl iin 10n
+
+* controls at VDDD levels, 1 ns edges, clock stopped, range 1 forced
+* RST_N starts high so that the controller sees its falling edge, and its outputs stay
+* unknown until then, as they would be with VDDD absent
+vclk clk 0 0
+vforce force 0 {vddd}
+vfrange frange 0 0
+vrst rst_n 0 pwl(0 {vddd} 58u {vddd} 58.001u 0 59u 0 59.001u {vddd})
+
+.option method=gear reltol=1e-4
+.control
+set num_threads=1
+save v(xdut.ev) v(rst_n) v(xdut.xflag) v(vdda) v(vddd) v(xdut.rst) v(iin) v(vrefl)
+* maximum step 200 ns, chosen against a run of this deck at 20 ns (note CI budget)
+tran 10n 143u 0 200n uic
+set wr_singlescale
+set wr_vecnames
+wrdata pwrup.dat v(xdut.ev) v(rst_n) v(xdut.xflag) v(vdda) v(vddd) v(xdut.rst) v(iin) v(vrefl)
+shell sh $ROOT/bench/cpu.sh
+.endc
+.end

@@ -1,0 +1,30 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=X1"
+}
+V {}
+S {}
+E {}
+L 4 -60 -50 60 -50 {}
+L 4 60 -50 60 50 {}
+L 4 60 50 -60 50 {}
+L 4 -60 50 -60 -50 {}
+B 5 -82.5 -32.5 -77.5 -27.5 {name=VDDA dir=inout}
+L 4 -80 -30 -60 -30 {}
+T {VDDA} -55 -36 0 0 0.15 0.15 {}
+B 5 -82.5 -12.5 -77.5 -7.5 {name=VDDD dir=inout}
+L 4 -80 -10 -60 -10 {}
+T {VDDD} -55 -16 0 0 0.15 0.15 {}
+B 5 -82.5 7.5 -77.5 12.5 {name=VSS dir=inout}
+L 4 -80 10 -60 10 {}
+T {VSS} -55 4 0 0 0.15 0.15 {}
+B 5 77.5 -32.5 82.5 -27.5 {name=REQ dir=in}
+L 4 80 -30 60 -30 {}
+T {REQ} 55 -36 0 1 0.15 0.15 {}
+B 5 77.5 -12.5 82.5 -7.5 {name=RST dir=out}
+L 4 80 -10 60 -10 {}
+T {RST} 55 -16 0 1 0.15 0.15 {}
+T {@symname} 0 34 0 0 0.2 0.2 {hcenter=true}
+T {@name} -60 -66 0 0 0.2 0.2 {}
