@@ -220,6 +220,36 @@ C {lab_pin.sym} 1780 1000 0 0 {name=l142 lab=XB}
 C {lab_pin.sym} 1820 970 0 1 {name=l143 lab=VDDA}
 C {lab_pin.sym} 1820 1000 0 1 {name=l144 lab=VDDA}
 T {output driver} 1830 1032 0 0 0.15 0.15 {}
+C {hvn.sym} 0 1200 0 0 {name=MKD1 w=0.5u l=4u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u}
+C {lab_pin.sym} 20 1170 0 1 {name=l200 lab=D1}
+C {lab_pin.sym} -20 1200 0 0 {name=l201 lab=NB}
+C {lab_pin.sym} 20 1230 0 1 {name=l202 lab=VSS}
+C {lab_pin.sym} 20 1200 0 1 {name=l203 lab=VSS}
+T {keep-alive, about 0.12 uA: the diode load of the off side never runs dry (note on the ss_cold time step)} 30 1232 0 0 0.15 0.15 {}
+C {hvn.sym} 360 1200 0 0 {name=MKD2 w=0.5u l=4u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u}
+C {lab_pin.sym} 380 1170 0 1 {name=l204 lab=D2}
+C {lab_pin.sym} 340 1200 0 0 {name=l205 lab=NB}
+C {lab_pin.sym} 380 1230 0 1 {name=l206 lab=VSS}
+C {lab_pin.sym} 380 1200 0 1 {name=l207 lab=VSS}
+T {keep-alive, as MKD1} 390 1232 0 0 0.15 0.15 {}
+C {hvn.sym} 720 1200 0 0 {name=MKE1 w=0.5u l=4u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u}
+C {lab_pin.sym} 740 1170 0 1 {name=l208 lab=E1}
+C {lab_pin.sym} 700 1200 0 0 {name=l209 lab=NB}
+C {lab_pin.sym} 740 1230 0 1 {name=l210 lab=VSS}
+C {lab_pin.sym} 740 1200 0 1 {name=l211 lab=VSS}
+T {keep-alive, as MKD1} 750 1232 0 0 0.15 0.15 {}
+C {hvn.sym} 1080 1200 0 0 {name=MKE2 w=0.5u l=4u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u}
+C {lab_pin.sym} 1100 1170 0 1 {name=l212 lab=E2}
+C {lab_pin.sym} 1060 1200 0 0 {name=l213 lab=NB}
+C {lab_pin.sym} 1100 1230 0 1 {name=l214 lab=VSS}
+C {lab_pin.sym} 1100 1200 0 1 {name=l215 lab=VSS}
+T {keep-alive, as MKD1} 1110 1232 0 0 0.15 0.15 {}
+C {hvn.sym} 1440 1200 0 0 {name=MKG2 w=0.5u l=4u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u}
+C {lab_pin.sym} 1460 1170 0 1 {name=l216 lab=G2}
+C {lab_pin.sym} 1420 1200 0 0 {name=l217 lab=NB}
+C {lab_pin.sym} 1460 1230 0 1 {name=l218 lab=VSS}
+C {lab_pin.sym} 1460 1200 0 1 {name=l219 lab=VSS}
+T {keep-alive for the mirror diode, as MKD1} 1470 1232 0 0 0.15 0.15 {}
 C {iopin.sym} -400 -200 0 0 {name=p1 lab=VDDA}
 C {iopin.sym} -400 -180 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -400 -160 0 0 {name=p3 lab=IN}
