@@ -20,8 +20,8 @@ The plan was reviewed before design work by reviewers who had no part in it. The
    * - R2
      - RST_N held low for 100 us with 10 nA flowing lets OUT run past VREFL to its rail. At release EV is already high, no edge comes, and the converter never recovers. Power-up with VDDA first, an input above range 2 and a bench started from a DC operating point end the same way.
      - serious
-     - Reset parks IIN and holds the selected capacitor at its start levels. An overrange rule (EV high for 4 clocks) switches up in range 1 and in range 2 sets OVR and restores the active capacitor. Benches start from a reset pulse. The VDDA-side power-on hold is not built yet.
-     - ``rsthold`` bench (row reset_recovery), ``ovr`` bench (row overrange_recovery), controller bench sequences for reset, overrange and FORCE (row controller_rules). In the ovr bench the converter keeps up with 20 uA in range 2, so OVR was never set there; the overrange path is exercised in the controller bench only. The power-on hold is an open item.
+     - Reset parks IIN and holds the selected capacitor at its start levels. An overrange rule (EV high for 4 clocks) switches up in range 1 and in range 2 sets OVR and restores the active capacitor. Benches start from a reset pulse. A VDDA-side power-on hold (cell ``por``) keeps drv in reset while VDDD is absent.
+     - ``rsthold`` bench (row reset_recovery), ``ovr`` bench (row overrange_recovery), controller bench sequences for reset, overrange and FORCE (row controller_rules). In the ovr bench the converter keeps up with 20 uA in range 2, so OVR was never set there; the overrange path is exercised in the controller bench only. ``pwrup`` bench (row power_on_recovery): VDDA up 50 us before VDDD with 10 nA flowing.
    * - R3
      - An up-switch at 80 nA moves IIN from VREFL to an NMOS gate voltage, so the 10 pF sensor gives 40 to 70% of a range-2 event to the mirror, and again at every change. A mirror woken from zero takes about 125 us, so the first range-2 period passes 625 clocks and the down rule fires at once.
      - serious
@@ -120,7 +120,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
    * - R22
      - At ss_hot and ss_cold the lin, conv and frange windows ended before the third event, and conv and ovr stopped with "timestep too small" at ss_cold.
      - serious
-     - Windows sized from the slowest corner (conv range 2 to 110 us after the ss_cold run showed its first event 20.3 us after the release). The ss_cold stop is not mended: it is a Newton failure at isolated states of the regenerative EV loop, described in the note Time step collapse at ss_cold.
+     - Windows sized from the slowest corner (conv range 2 to 110 us after the ss_cold run showed its first event 20.3 us after the release). The ss_cold stop is not mended. It is a Newton failure at a step that contains a whole trip of the discriminator's output chain, from which ngspice retries with the kit's OSDI devices starting at the failed iterate. The EV feedback is not involved. Keep-alive sinks in the discriminator moved the stops later, and only a far tighter chgtol removed them (note Time step collapse at ss_cold).
      - every transistor row at all four corners; a run that stops is listed in ``signoff/pending``.
    * - R23
      - The cg PMOS with its well at VDDA needs its gate at -0.41 V for 64 nA at ss_cold.

@@ -18,9 +18,116 @@ What the runs show
 - Backward Euler (maxord=1) ran past the power-up stop and past 28 us of the ovr case where trtol 7 had stopped at 21.2 us, but at three to six times the cost of a run, which the CI budget cannot carry at every corner.
 - In CI (two clean-clone runs with the same result) conv stops at 92.2 us, lin at 424.1 us and ovr at 24.0 us at ss_cold; every run at the other corners ends.
 
-So the stop is a failure of Newton at isolated states of the regenerative EV loop at -40 C that no tolerance or step size cures. Its cause inside the kit's PSP model or the solver is not known, since the installed ngspice carries no symbols to trace it.
+Where the stop comes from
+-------------------------
+
+Three ovr runs at ss_cold stopped at the same state of a different trip: the original (24.05 us), one with MH2 removed (22.90 us) and one with 100 fF added on the discriminator's bias line NB (25.77 us). In all three EV was low and MH2 off, OUT stood at 1.915 V rising to VREFH, D1 was falling through 2.33 V and the gain stage was switching over (its tail CS2 at 1.30 V). The hysteresis path and the EV feedback are therefore not the cause, and removing MH2 only moves the stop (plain ngspice on the signoff sim run.sp, schematic).
+
+The stop is a Newton failure at a step that contains the whole switching of the output chain, followed by a retry that can never succeed:
+
+- ngspice cuts the step by eight after a failed Newton solve and retries from the last iterate of the failed solve. Its own MOS models then predict their terminal voltages from the accepted states, but the kit's PSP devices are OSDI models, which take them from that iterate, so every retry starts from a diverged solution and fails down to the minimum step. With the controller's outputs replayed from a PWL (no XSPICE device), the same kind of stop is reported as "trouble with node vrefh", the first node in the list, which points to a solution that is wrong everywhere.
+- The first failure comes because the step control does not resolve the trip. With chgtol at its default of 10 fC, nodes that hold a few femtocoulombs (X, Y, XB, EV and the drv gates) may switch inside one step of 3 to 20 ns. The same ovr run with chgtol = 1e-16 ran to its end, at 296 CPU seconds against 147 s for an ended run with the default.
+- At -40 C the PSP exponentials are steeper and the diode loads of the off side of each diode-loaded stage (D1, D2, E1, E2 and the mirror diode G2) carry almost no current, so those nodes have almost no conductance. Newton then moves them by volts in one iteration.
+
+Keep-alive sinks
+----------------
+
+Each of the five diode loads now carries a keep-alive current of about 0.12 uA from an NMOS on NB (0.5 um / 4 um), so no node of the discriminator is left without conductance. This is in the schematic. The disc bench figures from signoff sim dev runs on the schematic are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - delay_ns
+     - hyst_mv
+     - idd_ua
+     - offset_r1_mv, offset_r2_mv
+   * - tt
+     - 5.47
+     - 67.3
+     - 12.05
+     - 1.0, -0.5
+   * - ss_hot
+     - 6.11 (5.01 before)
+     - 78.0
+     - 12.51 (11.80 before)
+     - 1.0, -1.0
+   * - ss_cold
+     - 6.20 (5.61 before)
+     - 60.2
+     - 8.38 (7.94 before)
+     - 0.5, -0.5
+   * - ff_hot
+     - 4.13 (3.18 before)
+     - 78.3
+     - 17.07 (16.10 before)
+     - 2.0, -2.0
+
+Before the change the disc bench could not run at tt at all: its operating point failed (gmin and source stepping, then the transient operating point), and it now converges. EV is still set at the crossing and cleared 60 to 78 mV past the threshold, through the unchanged MH2 path.
+
+With the keep-alive sinks the ss_cold runs gave (signoff sim dev runs, schematic, with the power-on hold in place):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Result at ss_cold
+     - CPU s
+   * - conv
+     - ended, q1_err_pct 7.69, q2_err_pct 10.24
+     - 66
+   * - rsthold
+     - ended, q_err_pct 7.62
+     - 73
+   * - pwrup
+     - ended, q_err_pct 7.62
+     - 70
+   * - frange
+     - ended, iin_mv 345.9 and first_err_pct 69.4 as before (the common gate, not this failure)
+     - 68
+   * - ovr
+     - stopped at 33.13 us, on the first trip at 5 uA, with X falling (24.0 us in CI before)
+     - 119 to the stop
+   * - lin
+     - stopped at 579.5 us, in the 300 nA point of range 2 (424.1 us in CI before)
+     - 130 to the stop
+
+An ovr run with the keep-alive sinks and without the power-on hold ran to its end (147 s), which shows again that a change of path moves the stop rather than removing it. A first version of the power-on hold, whose sense node was held only by a capacitor to VDDA and a bias mirror that had not started yet, stopped conv at 1.61 us during power-up (VDDA at 0.74 V) with the start-up stack of the bias cell far below ground; the version kept pulls that node up through a PMOS that conducts from the first few hundred millivolts.
+
+Other attempts
+--------------
+
+A deck of the discriminator alone at ss_cold, with drv and the level shifter as its loads and 120 sawtooth trips at 0.05 to 2 V/us with a 20 ns maximum step, stops within the first few trips, at tt as well. It was used to try output stages quickly (plain ngspice, schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Variant
+     - Stop
+   * - keep-alive sinks only
+     - 1.49 us
+   * - without the keep-alive sinks
+     - 1.24 us
+   * - 10 fF on X and on Y
+     - 4.50 us
+   * - 20 fF on Y
+     - 1.03 us
+   * - 5 fF on X, 20 fF on Y, 10 fF on XB and on EV
+     - 1.02 us
+   * - MQ 1 um / 1 um instead of 2 um / 0.4 um
+     - 4.75 us
+   * - MS gated by X (a CMOS stage) instead of a 1 uA sink
+     - 2.56 us
+   * - both of the last two
+     - 1.04 us
+   * - chgtol = 1e-15
+     - 8.35 us
+   * - chgtol = 3e-16
+     - 10.3 us
+   * - chgtol = 1e-16
+     - ended, all 120 trips (416 CPU s)
 
 Status
 ------
 
-Open. No option was adopted, because none removed the stop in every case tried, and a per-node shunt that only moves the trajectory would change leakage-sensitive benches (floor, lin) for no proven gain. A run that stops gives no value and is listed in signoff/pending with this note as its reason. Next steps: a discriminator whose output stage does not feed EV back into the preamplifier's load while it regenerates (hysteresis taken from a separate, slower path), and a rerun of each ss_cold bench.
+Open. The keep-alive sinks are kept, because they let the disc bench run at tt and removed the stop from conv and from the original ovr path, but no change of the circuit tried here removes the stop in every case. The only measure that ran every case tried to its end is chgtol = 1e-16, at about twice the CPU time of each whole-converter run, and backward Euler costs three to six times, so neither fits the CI budget at every corner. A run that stops gives no value and stays listed in signoff/pending with this note as its reason.

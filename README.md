@@ -54,6 +54,7 @@ CPU time of one ngspice run in that CI run (single-threaded, on this machine): c
 | drv | SPICE | `spice/drv.spice` |
 | inv, nand2, nor2, nand3, nor3 (gate leaves of drv) | xschem | `xschem/inv.sch`, `xschem/nand2.sch` and so on |
 | lsup, lsdn | xschem | `xschem/lsup.sch`, `xschem/lsdn.sch` |
+| por (power-on hold, described in `doc/power_on_hold.rst`) | xschem | `xschem/por.sch` |
 | core1, pair2, steer, orcif | SPICE | `spice/*.spice` |
 | ctrl | SystemVerilog | `rtl/ctrl.sv`, described in `doc/controller.rst` |
 
