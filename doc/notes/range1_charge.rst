@@ -51,12 +51,12 @@ All figures are from the schematic at tt. The net charge into S per swap is the 
      - +0.29 fC
      - 314 ns
    * - range 1, 100 nA
-     - 100.35 fC per event from the period
-     - 208 to 233 ns
+     - 100.35 to 100.39 fC per event from the period
+     - 208 to 226 ns
    * - range 2, 10 uA
      - -0.40 to -0.45 fC
-     - 102 to 108 ns
+     - 102 to 111 ns
 
 While integrating, S sits +0.29 mV (10 nA), +1.65 mV (100 nA) and -7.38 mV (10 uA) from VREFL. These are the OTA's offset and its lag Iout/Gm1, not a swap disturbance, so the recovery is measured against the level before the swap. At 100 nA the charge per swap cannot be read from the ramp, because the sensor is still returning the charge it gave to the swap dip (see the note Swap recovery and the T1 resistance), so the period gives the charge per event instead, including about 0.3 fC of discriminator delay.
 
-The conv bench gives the charge per event in both ranges (see the table in the note Swap recovery and the T1 resistance for the runs).
+The conv bench at tt gives -0.25% in range 1 (row range1_charge 0.25%) and -0.11% in range 2 (plain ngspice on the run.sp of a ``signoff sim`` dev run, schematic). The deck as committed stopped with "timestep too small" at 7.36 us, inside the first reset, while the start-up stack of the bias cell switched. The figures come from the same run.sp once with a 20 ns maximum step and once at 200 ns with a 1 fF wire load on each start-up stack node of the bias cell, which gave the same figures to 0.001 points. At ff_hot both ranges read about 10% low (-10.4% and -10.2%), because cap_bcs scales C1 and C2 alike, so the row is held at tt only. The gain ratio at 1 uA against 10 nA, without mismatch at tt, is 100.14 (ratio deck, plain ngspice, with the same bias wire loads).

@@ -26,7 +26,7 @@ More resistance in T1 keeps the sensor out of the dip, but above about 20 kOhm a
      - not run
    * - two 0.3 um
      - 13.8 kOhm
-     - 208 to 233 ns
+     - 208 to 226 ns
      - 90.0 / 68.0 / no value / 82.4 deg
    * - three 0.3 um
      - 20.7 kOhm
@@ -46,12 +46,14 @@ At ss_cold the dev copy found no operating point on target in three of the four 
 Fix
 ---
 
-T1 is two 0.3 um switches (13.8 kOhm at tt, 23.6 kOhm at ss_hot), which keeps the phase margin above 60 degrees at every corner measured. Its sensor tail (140 ns at tt) ends well inside the 1 us period at 100 nA. The 100 ns recovery is not met: S needs 208 to 233 ns at 100 nA.
+T1 is two 0.3 um switches (13.8 kOhm at tt, 23.6 kOhm at ss_hot), which keeps the phase margin above 60 degrees at every corner measured. Its sensor tail (140 ns at tt) ends well inside the 1 us period at 100 nA. The 100 ns recovery is not met: S needs 208 to 226 ns at 100 nA.
 
 Open
 ----
 
-Meeting both needs a change outside the switches, for example a series RC damper from S to VREFL that holds the phase margin with a long T1, or an OTA that recovers S faster from the dip. In range 2 at 10 uA, S comes back within 1 mV in 102 to 108 ns, against 63 to 77 ns with the former wide C2 switches (plain ngspice dev runs, tt, schematic). The slow part is a drift of about 1 mV over 700 ns after the swap while the current through T3 stays constant, so it is the OTA's own settling, now that OUT also carries the junctions of the twenty OUT-side tg copies of the C2 pair.
+Meeting both needs a change outside the switches, for example a series RC damper from S to VREFL that holds the phase margin with a long T1, or an OTA that recovers S faster from the dip. In range 2 at 10 uA, S comes back within 1 mV in 102 to 111 ns, against 63 to 77 ns with the former wide C2 switches (plain ngspice dev runs, tt, schematic). The slow part is a drift of about 1 mV over 700 ns after the swap while the current through T3 stays constant, so it is the OTA's own settling, now that OUT also carries the junctions of the twenty OUT-side tg copies of the C2 pair.
+
+The same extra load on OUT raises the OTA's range-2 lag. S sits 7.38 mV below VREFL at 10 uA, against 5.96 mV with the former switches (the same dev runs), and the lin bench at tt reads a nonlinearity of 2.09% at the 10 uA point (2.02% before) and a 10 uA shortfall of 2.38% (signoff sim dev run, schematic).
 
 Range-2 phase margin
 --------------------
