@@ -59,4 +59,4 @@ All figures are from the schematic at tt. The net charge into S per swap is the 
 
 While integrating, S sits +0.29 mV (10 nA), +1.65 mV (100 nA) and -7.38 mV (10 uA) from VREFL. These are the OTA's offset and its lag Iout/Gm1, not a swap disturbance, so the recovery is measured against the level before the swap. At 100 nA the charge per swap cannot be read from the ramp, because the sensor is still returning the charge it gave to the swap dip (see the note Swap recovery and the T1 resistance), so the period gives the charge per event instead, including about 0.3 fC of discriminator delay.
 
-The conv bench at tt gives -0.25% in range 1 (row range1_charge 0.25%) and -0.11% in range 2 (plain ngspice on the run.sp of a ``signoff sim`` dev run, schematic). The deck as committed stopped with "timestep too small" at 7.36 us, inside the first reset, while the start-up stack of the bias cell switched. The figures come from the same run.sp once with a 20 ns maximum step and once at 200 ns with a 1 fF wire load on each start-up stack node of the bias cell, which gave the same figures to 0.001 points. At ff_hot both ranges read about 10% low (-10.4% and -10.2%), because cap_bcs scales C1 and C2 alike, so the row is held at tt only. The gain ratio at 1 uA against 10 nA, without mismatch at tt, is 100.14 (ratio deck, plain ngspice, with the same bias wire loads).
+The conv bench at tt gives -0.25% in range 1 (row range1_charge 0.25%) and -0.11% in range 2 (plain ngspice on the run.sp of a ``signoff sim`` dev run, schematic). The deck as committed stopped with "timestep too small" at 7.36 us, inside the first reset, while the start-up stack of the bias cell switched. The figures come from the same run.sp once with a 20 ns maximum step and once at 200 ns with a 1 fF wire load on each start-up stack node of the bias cell, which gave the same figures to 0.001 points. At ff_hot both ranges read about 10% low (-10.4% and -10.2%) and at ss_hot about 10% high (+9.7% and +9.9%), because the capacitor corners scale C1 and C2 alike (signoff sim dev runs), so the row is held at tt only. The gain ratio at 1 uA against 10 nA, without mismatch at tt, is 100.14 (ratio deck, plain ngspice, with the same bias wire loads).
