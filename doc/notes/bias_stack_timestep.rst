@@ -16,4 +16,4 @@ Fix
 
 Not made here, because the bias cell is its own block. A wire load estimate of 1 fF on SU1, SU2, SU3 and ST, added to a dev copy of the netlist, let the conv and ratio decks run to their ends at 200 ns. The rsthold deck then ran to its end as well (q_err_pct 0.246). The conv figures matched a run of the unchanged netlist at a 20 ns maximum step to 0.001 points. The bias cell needs these wire loads, as every other net of the project has them.
 
-The wire loads do not cure the other kind of stop. With a 190 ns maximum step in place of 200 ns, conv stopped at 89.2 us (range 2) without them and at 30.2 us (range 1, at an event) with them. Both fall at EV switching, the kind described in the note Time step collapse at ss_cold, which is now seen at tt as well.
+The wire loads do not cure the other kind of stop. With a 190 ns maximum step in place of 200 ns, conv stopped at 89.2 us (range 2) without them and at 30.2 us (range 1) with them. Both times fall where an event is due, the kind described in the note Time step collapse at ss_cold, which is now seen at tt as well.
