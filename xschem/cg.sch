@@ -66,36 +66,36 @@ C {lab_pin.sym} 700 300 0 0 {name=l30 lab=ICG}
 C {lab_pin.sym} 740 330 0 1 {name=l31 lab=ICG}
 C {lab_pin.sym} 740 300 0 1 {name=l32 lab=VDDA}
 T {diode for ICG, reference of the replica and the tails} 660 342 0 0 0.15 0.15 {}
-C {hvp.sym} 1080 300 0 0 {name=MTF w=0.3u l=40u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u}
+C {hvp.sym} 1080 300 0 0 {name=MTF w=0.5u l=16u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u}
 C {lab_pin.sym} 1100 270 0 1 {name=l33 lab=VDDA}
 C {lab_pin.sym} 1060 300 0 0 {name=l34 lab=ICG}
 C {lab_pin.sym} 1100 330 0 1 {name=l35 lab=TAIL}
 C {lab_pin.sym} 1100 300 0 1 {name=l36 lab=VDDA}
-T {fixed tail, ICG/67: keeps the loop alive with no input in range 2} 1020 342 0 0 0.15 0.15 {}
-C {hvp.sym} 720 600 0 0 {name=MTD w=1u l=4u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u}
+T {fixed tail, ICG/16: keeps the loop alive with no input in range 2 and clears the range-1 tail from LOAD after a range change} 1020 342 0 0 0.15 0.15 {}
+C {hvp.sym} 720 600 0 0 {name=MTD w=0.5u l=2u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u}
 C {lab_pin.sym} 740 570 0 1 {name=l37 lab=VDDA}
 C {lab_pin.sym} 700 600 0 0 {name=l38 lab=TAP}
 C {lab_pin.sym} 740 630 0 1 {name=l39 lab=TAP}
 C {lab_pin.sym} 740 600 0 1 {name=l40 lab=VDDA}
-T {diode for the mirror tap, IN/40; small gates on TAP, so the tail follows a step within 2 us} 660 642 0 0 0.15 0.15 {}
+T {diode for the mirror tap, IN/40; small gates on TAP, so the tail follows the mirror within a few microseconds} 660 642 0 0 0.15 0.15 {}
 C {hvp.sym} 1080 600 0 0 {name=MLIM w=32u l=8u ng=4 ad=6.08p as=8.48p pd=33.52u ps=50.12u}
 C {lab_pin.sym} 1100 570 0 1 {name=l41 lab=VDDA}
 C {lab_pin.sym} 1060 600 0 0 {name=l42 lab=ICG}
 C {lab_pin.sym} 1100 630 0 1 {name=l43 lab=LIM}
 C {lab_pin.sym} 1100 600 0 1 {name=l44 lab=VDDA}
 T {limits the adaptive tail to about 8 ICG, so the amplifier stays under 1 uA at 10 uA} 1020 642 0 0 0.15 0.15 {}
-C {hvp.sym} 1080 900 0 0 {name=MTA w=10u l=4u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u}
+C {hvp.sym} 1080 900 0 0 {name=MTA w=5u l=2u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u}
 C {lab_pin.sym} 1100 870 0 1 {name=l45 lab=LIM}
 C {lab_pin.sym} 1060 900 0 0 {name=l46 lab=TAP}
 C {lab_pin.sym} 1100 930 0 1 {name=l47 lab=TAIL}
 C {lab_pin.sym} 1100 900 0 1 {name=l48 lab=VDDA}
 T {adaptive tail, IN/4: crossover and slew rate rise with the input, as the CGIN pole does} 1020 942 0 0 0.15 0.15 {}
-C {hvp.sym} 720 900 0 0 {name=MBO w=12u l=8u ng=2 ad=2.28p as=4.08p pd=12.76u ps=25.36u}
+C {hvp.sym} 720 900 0 0 {name=MBO w=32u l=8u ng=4 ad=6.08p as=8.48p pd=33.52u ps=50.12u}
 C {lab_pin.sym} 740 870 0 1 {name=l49 lab=VDDA}
 C {lab_pin.sym} 700 900 0 0 {name=l50 lab=ICG}
 C {lab_pin.sym} 740 930 0 1 {name=l51 lab=BOOST}
 C {lab_pin.sym} 740 900 0 1 {name=l52 lab=VDDA}
-T {range-1 tail, 3 ICG: CGIN carries no sensor there, so the loop may be fast and starts in about 15 us} 660 942 0 0 0.15 0.15 {}
+T {range-1 tail, 8 ICG: CGIN carries no sensor there, so the loop may be fast and its gate slews 0.5 V in about 5 us} 660 942 0 0 0.15 0.15 {}
 C {hvp.sym} 720 1200 0 0 {name=MBS w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u}
 C {lab_pin.sym} 740 1170 0 1 {name=l53 lab=BOOST}
 C {lab_pin.sym} 700 1200 0 0 {name=l54 lab=RANGE2}
@@ -114,15 +114,57 @@ C {lab_pin.sym} 1420 600 0 0 {name=l62 lab=RANGE1}
 C {lab_pin.sym} 1460 630 0 1 {name=l63 lab=CGIN}
 C {lab_pin.sym} 1460 600 0 1 {name=l64 lab=VSS}
 T {NMOS switch, so no PMOS drain sits on CGIN; off in range 2 with its gate at VSS, l=1u against drain-induced leakage} 1380 642 0 0 0.15 0.15 {}
-C {capa.sym} 1800 0 0 0 {name=CW1 m=1 value=10f}
-C {lab_pin.sym} 1800 -30 0 0 {name=l65 lab=CGIN}
-C {lab_pin.sym} 1800 30 0 0 {name=l66 lab=VSS}
-T {wire load estimate, CGIN to T2} 1740 42 0 0 0.15 0.15 {}
-C {capa.sym} 2000 0 0 0 {name=CW2 m=1 value=5f}
-C {lab_pin.sym} 2000 -30 0 0 {name=l67 lab=GATE}
-C {lab_pin.sym} 2000 30 0 0 {name=l68 lab=VSS}
-T {wire load estimate} 1940 42 0 0 0.15 0.15 {}
-C {capa.sym} 2200 0 0 0 {name=CW3 m=1 value=10f}
-C {lab_pin.sym} 2200 -30 0 0 {name=l69 lab=OUT}
-C {lab_pin.sym} 2200 30 0 0 {name=l70 lab=VSS}
-T {wire load estimate, OUT to the mirror} 2140 42 0 0 0.15 0.15 {}
+C {hvp.sym} 1800 300 0 0 {name=MWT w=2.5u l=2u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u}
+C {lab_pin.sym} 1820 270 0 1 {name=l65 lab=VDDA}
+C {lab_pin.sym} 1780 300 0 0 {name=l66 lab=TAP}
+C {lab_pin.sym} 1820 330 0 1 {name=l67 lab=WAKE}
+C {lab_pin.sym} 1820 300 0 1 {name=l68 lab=VDDA}
+T {IN/8, compared with MWR at WAKE} 1740 342 0 0 0.15 0.15 {}
+C {hvp.sym} 1800 600 0 0 {name=MWF w=1u l=8u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u}
+C {lab_pin.sym} 1820 570 0 1 {name=l69 lab=VDDA}
+C {lab_pin.sym} 1780 600 0 0 {name=l70 lab=ICG}
+C {lab_pin.sym} 1820 630 0 1 {name=l71 lab=WREF}
+C {lab_pin.sym} 1820 600 0 1 {name=l72 lab=VDDA}
+T {ICG/4} 1740 642 0 0 0.15 0.15 {}
+C {hvn.sym} 1800 900 0 0 {name=MWD w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u}
+C {lab_pin.sym} 1820 870 0 1 {name=l73 lab=WREF}
+C {lab_pin.sym} 1780 900 0 0 {name=l74 lab=WREF}
+C {lab_pin.sym} 1820 930 0 1 {name=l75 lab=VSS}
+C {lab_pin.sym} 1820 900 0 1 {name=l76 lab=VSS}
+T {diode for the wake reference} 1740 942 0 0 0.15 0.15 {}
+C {hvn.sym} 2160 900 0 0 {name=MWR w=1u l=4u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u}
+C {lab_pin.sym} 2180 870 0 1 {name=l77 lab=WAKE}
+C {lab_pin.sym} 2140 900 0 0 {name=l78 lab=WREF}
+C {lab_pin.sym} 2180 930 0 1 {name=l79 lab=VSS}
+C {lab_pin.sym} 2180 900 0 1 {name=l80 lab=VSS}
+T {ICG/16: WAKE falls while the mirror carries under half the replica, as after power-up} 2100 942 0 0 0.15 0.15 {}
+C {hvp.sym} 2160 300 0 0 {name=MHB w=28u l=8u ng=4 ad=5.32p as=7.42p pd=29.52u ps=44.12u}
+C {lab_pin.sym} 2180 270 0 1 {name=l81 lab=VDDA}
+C {lab_pin.sym} 2140 300 0 0 {name=l82 lab=ICG}
+C {lab_pin.sym} 2180 330 0 1 {name=l83 lab=HB}
+C {lab_pin.sym} 2180 300 0 1 {name=l84 lab=VDDA}
+T {helper current, about 7 ICG: wakes the mirror gate in about 6 us instead of 50 us} 2100 342 0 0 0.15 0.15 {}
+C {hvp.sym} 2160 600 0 0 {name=MHS w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u}
+C {lab_pin.sym} 2180 570 0 1 {name=l85 lab=HB}
+C {lab_pin.sym} 2140 600 0 0 {name=l86 lab=RANGE2}
+C {lab_pin.sym} 2180 630 0 1 {name=l87 lab=HS}
+C {lab_pin.sym} 2180 600 0 1 {name=l88 lab=VDDA}
+T {off in range 2, so the helper never adds to the sensor current} 2100 642 0 0 0.15 0.15 {}
+C {hvp.sym} 2520 300 0 0 {name=MHP w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u}
+C {lab_pin.sym} 2540 270 0 1 {name=l89 lab=HS}
+C {lab_pin.sym} 2500 300 0 0 {name=l90 lab=WAKE}
+C {lab_pin.sym} 2540 330 0 1 {name=l91 lab=OUT}
+C {lab_pin.sym} 2540 300 0 1 {name=l92 lab=VDDA}
+T {helper into the mirror input, off once WAKE is high} 2460 342 0 0 0.15 0.15 {}
+C {capa.sym} 2900 0 0 0 {name=CW1 m=1 value=10f}
+C {lab_pin.sym} 2900 -30 0 0 {name=l93 lab=CGIN}
+C {lab_pin.sym} 2900 30 0 0 {name=l94 lab=VSS}
+T {wire load estimate, CGIN to T2} 2840 42 0 0 0.15 0.15 {}
+C {capa.sym} 3100 0 0 0 {name=CW2 m=1 value=5f}
+C {lab_pin.sym} 3100 -30 0 0 {name=l95 lab=GATE}
+C {lab_pin.sym} 3100 30 0 0 {name=l96 lab=VSS}
+T {wire load estimate} 3040 42 0 0 0.15 0.15 {}
+C {capa.sym} 3300 0 0 0 {name=CW3 m=1 value=10f}
+C {lab_pin.sym} 3300 -30 0 0 {name=l97 lab=OUT}
+C {lab_pin.sym} 3300 30 0 0 {name=l98 lab=VSS}
+T {wire load estimate, OUT to the mirror} 3240 42 0 0 0.15 0.15 {}
