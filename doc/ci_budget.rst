@@ -76,6 +76,11 @@ Each long deck was run once at tt with a 20 ns maximum step and once at the chos
      - 2.0255
      - 200 ns: 2.0202
      - 188 / 196
+   * - pwrup (143 us)
+     - q_err_pct, iin_mv
+     - 3.3798, 0.015449
+     - 200 ns: 3.3777, 0.015441
+     - 88 / 67
 
 ovr keeps the 20 ns step: its 4 MHz clock already sets a breakpoint every 125 ns, and the longer step saved nothing. disc, loop and startup are short and keep their own steps. Every chosen step moved its figures by less than 0.01 points (0.05 points for the 10 pA reading at 70 C), far inside the resolution the rows need.
 
@@ -119,6 +124,10 @@ Runs per bench follow the rows it feeds: a row without corners runs at all four,
      - 2
      - 140
      - 280
+   * - pwrup
+     - 4
+     - 70
+     - 280
    * - supply
      - 1
      - 62
@@ -130,7 +139,7 @@ Runs per bench follow the rows it feeds: a row without corners runs at all four,
    * - all
      -
      -
-     - about 4,500
+     - about 4,800
 
 Measured in CI
 --------------
