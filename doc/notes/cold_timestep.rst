@@ -97,7 +97,7 @@ An ovr run with the keep-alive sinks and without the power-on hold ran to its en
 Other attempts
 --------------
 
-A deck of the discriminator alone at ss_cold, with drv and the level shifter as its loads and 120 sawtooth trips at 0.05 to 2 V/us with a 20 ns maximum step, stops within the first few trips, at tt as well. It was used to try output stages quickly (plain ngspice, schematic):
+A deck of the discriminator alone at ss_cold, with drv and the level shifter as its loads and 120 sawtooth trips at 0.05 to 2 V/us with a 20 ns maximum step, stops within the first few trips, at tt as well. It was used to try output stages quickly (plain ngspice, schematic, ss_cold unless stated). The switching of drv on EV makes a stop far more likely, but the discriminator also stops without it, when Y, held down only by the 1 uA of MS, rises faster than the step control follows.
 
 .. list-table::
    :header-rows: 1
@@ -120,6 +120,14 @@ A deck of the discriminator alone at ss_cold, with drv and the level shifter as 
      - 2.56 us
    * - both of the last two
      - 1.04 us
+   * - 40 fF on Y
+     - 1.17 us (1.02 us at tt), delay_ns 9.34 at ss_hot
+   * - 100 fF on Y
+     - ended, all 120 trips (72 CPU s), but 36.1 us at tt, and delay_ns 11.3 at ss_hot
+   * - drv replaced by 30 fF on EV
+     - 62.7 us
+   * - drv and the level shifter replaced by 40 fF on EV
+     - 27.3 us, on a trip at 0.08 V/us with Y rising fourfold each 3 ns step
    * - chgtol = 1e-15
      - 8.35 us
    * - chgtol = 3e-16
