@@ -86,4 +86,4 @@ The pwrup bench brings VDDA up at the start, with 10 nA flowing in range 1 and t
      - 0.018
      - 71
 
-All are signoff sim dev runs on the schematic. At ff_hot the figure sits close to the limit, as the reset bench's does (18.16% in CI), because both measure the same recovery from reset.
+All are signoff sim dev runs on the schematic. At ff_hot the figure sits close to the limit, as the reset bench's does (18.16% in CI). Its cause was not studied here.
