@@ -124,6 +124,8 @@ A deck of the discriminator alone at ss_cold, with drv and the level shifter as 
      - 1.17 us (1.02 us at tt), delay_ns 9.34 at ss_hot
    * - 100 fF on Y
      - ended, all 120 trips (72 CPU s), but 36.1 us at tt, and delay_ns 11.3 at ss_hot
+   * - EV driver 0.5 um wide on both sides, so EV's edge spreads over more steps
+     - 1.94 us (1.50 us at tt), delay_ns 6.24 at ss_hot
    * - drv replaced by 30 fF on EV
      - 62.7 us
    * - drv and the level shifter replaced by 40 fF on EV
