@@ -225,7 +225,7 @@ C {lab_pin.sym} 20 1170 0 1 {name=l200 lab=D1}
 C {lab_pin.sym} -20 1200 0 0 {name=l201 lab=NB}
 C {lab_pin.sym} 20 1230 0 1 {name=l202 lab=VSS}
 C {lab_pin.sym} 20 1200 0 1 {name=l203 lab=VSS}
-T {keep-alive, about 0.12 uA: the diode load of the off side never runs dry (note on the ss_cold time step)} 30 1232 0 0 0.15 0.15 {}
+T {keep-alive of about 0.12 uA, so that the diode load of the off side never runs dry and keeps some conductance at -40 C} 30 1232 0 0 0.15 0.15 {}
 C {hvn.sym} 360 1200 0 0 {name=MKD2 w=0.5u l=4u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u}
 C {lab_pin.sym} 380 1170 0 1 {name=l204 lab=D2}
 C {lab_pin.sym} 340 1200 0 0 {name=l205 lab=NB}

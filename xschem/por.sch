@@ -9,13 +9,13 @@ C {lab_pin.sym} 20 30 0 1 {name=l1 lab=A}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=VDDD}
 C {lab_pin.sym} 20 -30 0 1 {name=l3 lab=VDDA}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VDDA}
-T {pull-up, fully on while VDDD is absent; as narrow and long as the bias start-up devices, so it draws under 0.1 uA once VDDD is up} 30 32 0 0 0.15 0.15 {}
+T {pull-up, fully on while VDDD is absent and under 0.1 uA once VDDD is up, as narrow and long as the bias start-up devices} 30 32 0 0 0.15 0.15 {}
 C {hvn.sym} 360 0 0 0 {name=MS w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u}
 C {lab_pin.sym} 380 -30 0 1 {name=l5 lab=A}
 C {lab_pin.sym} 340 0 0 0 {name=l6 lab=VDDD}
 C {lab_pin.sym} 380 30 0 1 {name=l7 lab=VSS}
 C {lab_pin.sym} 380 0 0 1 {name=l8 lab=VSS}
-T {VDDD sense: outweighs MV once VDDD passes about 0.7 V} 390 32 0 0 0.15 0.15 {}
+T {VDDD sense, outweighs MV once VDDD passes about 0.7 V} 390 32 0 0 0.15 0.15 {}
 C {hvn.sym} 1080 0 0 0 {name=MNA w=0.5u l=0.45u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u}
 C {lab_pin.sym} 1100 -30 0 1 {name=l11 lab=N}
 C {lab_pin.sym} 1060 0 0 0 {name=l12 lab=A}
@@ -45,7 +45,7 @@ C {lab_pin.sym} 380 170 0 1 {name=l27 lab=RST}
 C {lab_pin.sym} 340 200 0 0 {name=l28 lab=N}
 C {lab_pin.sym} 380 230 0 1 {name=l29 lab=VSS}
 C {lab_pin.sym} 380 200 0 1 {name=l30 lab=VSS}
-T {output inverter, as the level shifter's that drove RST before} 390 232 0 0 0.15 0.15 {}
+T {output inverter, sized as the level shifter's output for the same RST load} 390 232 0 0 0.15 0.15 {}
 C {hvp.sym} 720 200 0 0 {name=MPI w=2u l=0.4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u}
 C {lab_pin.sym} 740 230 0 1 {name=l31 lab=RST}
 C {lab_pin.sym} 700 200 0 0 {name=l32 lab=N}
