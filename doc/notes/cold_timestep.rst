@@ -25,9 +25,9 @@ Three ovr runs at ss_cold stopped at the same state of a different trip: the ori
 
 The stop is a Newton failure at a step that contains the whole switching of the output chain, followed by a retry that can never succeed:
 
-- ngspice cuts the step by eight after a failed Newton solve and retries from the last iterate of the failed solve. Its own MOS models then predict their terminal voltages from the accepted states, but the kit's PSP devices are OSDI models, which take them from that iterate, so every retry starts from a diverged solution and fails down to the minimum step. With the controller's outputs replayed from a PWL (no XSPICE device), the same kind of stop is reported as "trouble with node vrefh", the first node in the list, which points to a solution that is wrong everywhere.
-- The first failure comes because the step control does not resolve the trip. With chgtol at its default of 10 fC, nodes that hold a few femtocoulombs (X, Y, XB, EV and the drv gates) may switch inside one step of 3 to 20 ns. The same ovr run with chgtol = 1e-16 ran to its end, at 296 CPU seconds against 147 s for an ended run with the default.
-- At -40 C the PSP exponentials are steeper and the diode loads of the off side of each diode-loaded stage (D1, D2, E1, E2 and the mirror diode G2) carry almost no current, so those nodes have almost no conductance. Newton then moves them by volts in one iteration.
+- ngspice cuts the step by eight after a failed Newton solve and retries from the last iterate of the failed solve. Its own MOS models then predict their terminal voltages from the accepted states, but OSDI models, as the kit's PSP devices are, take them from that iterate, so every retry starts from a diverged solution and fails down to the minimum step. This is read from the public ngspice source of the transient loop and the OSDI loader, not traced in the installed build. With the controller's outputs replayed from a PWL (no XSPICE device), the same kind of stop is reported as "trouble with node vrefh", one of the first nodes of the deck, which suggests a solution that is wrong everywhere.
+- The first failure comes because the step control does not resolve the trip. With chgtol at its default of 10 fC, nodes that hold a few femtocoulombs (X, Y, XB, EV and the drv gates) may switch inside one step of 3 to 20 ns. The original ovr run at ss_cold with chgtol = 1e-16 ran to its end in 296 CPU seconds, where ovr runs that end with the default take 136 to 163 s (CI).
+- At -40 C the PSP exponentials are steeper and the diode loads of the off side of each diode-loaded stage (D1, D2, E1, E2 and the mirror diode G2) carry almost no current, so those nodes have almost no conductance, and a Newton iteration can move them by volts.
 
 Keep-alive sinks
 ----------------
