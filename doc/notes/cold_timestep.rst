@@ -137,6 +137,23 @@ A deck of the discriminator alone at ss_cold, with drv and the level shifter as 
    * - chgtol = 1e-16
      - ended, all 120 trips (416 CPU s)
 
+The cost of chgtol = 1e-16 on whole-converter runs (plain ngspice on signoff sim run.sp files, schematic, keep-alive sinks and power-on hold in place):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Default chgtol
+     - chgtol = 1e-16
+   * - conv at tt
+     - 70 s, q1_err_pct -3.379, q2_err_pct 0.307
+     - 156 s, q1_err_pct -3.388, q2_err_pct 0.309
+   * - lin at ss_cold
+     - stopped at 579.5 us after 130 s
+     - ended after 505 s
+
+The lin run that ended at ss_cold gave no figure: its 100 nA point of range 2 held only two events in its 400 us window, the first 186.5 us after the release, so lin's post script stopped with "2 events found, 3 needed". That window, or the slow first range-2 period behind it, needs its own look once lin ends at ss_cold.
+
 Status
 ------
 
