@@ -25,9 +25,9 @@ Three ovr runs at ss_cold stopped at the same state of a different trip: the ori
 
 The stop is a Newton failure at a step that contains the whole switching of the output chain, followed by a retry that can never succeed:
 
-- ngspice cuts the step by eight after a failed Newton solve and retries from the last iterate of the failed solve. Its own MOS models then predict their terminal voltages from the accepted states, but the kit's PSP devices are OSDI models, which take them from that iterate, so every retry starts from a diverged solution and fails down to the minimum step. With the controller's outputs replayed from a PWL (no XSPICE device), the same kind of stop is reported as "trouble with node vrefh", the first node in the list, which points to a solution that is wrong everywhere.
-- The first failure comes because the step control does not resolve the trip. With chgtol at its default of 10 fC, nodes that hold a few femtocoulombs (X, Y, XB, EV and the drv gates) may switch inside one step of 3 to 20 ns. The same ovr run with chgtol = 1e-16 ran to its end, at 296 CPU seconds against 147 s for an ended run with the default.
-- At -40 C the PSP exponentials are steeper and the diode loads of the off side of each diode-loaded stage (D1, D2, E1, E2 and the mirror diode G2) carry almost no current, so those nodes have almost no conductance. Newton then moves them by volts in one iteration.
+- ngspice cuts the step by eight after a failed Newton solve and retries from the last iterate of the failed solve. Its own MOS models then predict their terminal voltages from the accepted states, but OSDI models, as the kit's PSP devices are, take them from that iterate, so every retry starts from a diverged solution and fails down to the minimum step. This is read from the public ngspice source of the transient loop and the OSDI loader, not traced in the installed build. With the controller's outputs replayed from a PWL (no XSPICE device), the same kind of stop is reported as "trouble with node vrefh", one of the first nodes of the deck, which suggests a solution that is wrong everywhere.
+- The first failure comes because the step control does not resolve the trip. With chgtol at its default of 10 fC, nodes that hold a few femtocoulombs (X, Y, XB, EV and the drv gates) may switch inside one step of 3 to 20 ns. The original ovr run at ss_cold with chgtol = 1e-16 ran to its end in 296 CPU seconds, where ovr runs that end with the default take 136 to 163 s (CI).
+- At -40 C the PSP exponentials are steeper and the diode loads of the off side of each diode-loaded stage (D1, D2, E1, E2 and the mirror diode G2) carry almost no current, so those nodes have almost no conductance, and a Newton iteration can move them by volts.
 
 Keep-alive sinks
 ----------------
@@ -97,7 +97,7 @@ An ovr run with the keep-alive sinks and without the power-on hold ran to its en
 Other attempts
 --------------
 
-A deck of the discriminator alone at ss_cold, with drv and the level shifter as its loads and 120 sawtooth trips at 0.05 to 2 V/us with a 20 ns maximum step, stops within the first few trips, at tt as well. It was used to try output stages quickly (plain ngspice, schematic):
+A deck of the discriminator alone at ss_cold, with drv and the level shifter as its loads and 120 sawtooth trips at 0.05 to 2 V/us with a 20 ns maximum step, stops within the first few trips, at tt as well. It was used to try output stages quickly (plain ngspice, schematic, ss_cold unless stated). The switching of drv on EV makes a stop far more likely, but the discriminator also stops without it, when Y, held down only by the 1 uA of MS, rises faster than the step control follows.
 
 .. list-table::
    :header-rows: 1
@@ -120,12 +120,39 @@ A deck of the discriminator alone at ss_cold, with drv and the level shifter as 
      - 2.56 us
    * - both of the last two
      - 1.04 us
+   * - 40 fF on Y
+     - 1.17 us (1.02 us at tt), delay_ns 9.34 at ss_hot
+   * - 100 fF on Y
+     - ended, all 120 trips (72 CPU s), but 36.1 us at tt, and delay_ns 11.3 at ss_hot
+   * - EV driver 0.5 um wide on both sides, so EV's edge spreads over more steps
+     - 1.94 us (1.50 us at tt), delay_ns 6.24 at ss_hot
+   * - drv replaced by 30 fF on EV
+     - 62.7 us
+   * - drv and the level shifter replaced by 40 fF on EV
+     - 27.3 us, on a trip at 0.08 V/us with Y rising fourfold each 3 ns step
    * - chgtol = 1e-15
      - 8.35 us
    * - chgtol = 3e-16
      - 10.3 us
    * - chgtol = 1e-16
      - ended, all 120 trips (416 CPU s)
+
+The cost of chgtol = 1e-16 on whole-converter runs (plain ngspice on signoff sim run.sp files, schematic, keep-alive sinks and power-on hold in place):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Default chgtol
+     - chgtol = 1e-16
+   * - conv at tt
+     - 70 s, q1_err_pct -3.379, q2_err_pct 0.307
+     - 156 s, q1_err_pct -3.388, q2_err_pct 0.309
+   * - lin at ss_cold
+     - stopped at 579.5 us after 130 s
+     - ended after 505 s
+
+The lin run that ended at ss_cold gave no figure: its 100 nA point of range 2 held only two events in its 400 us window, the first 186.5 us after the release, so lin's post script stopped with "2 events found, 3 needed". That window, or the slow first range-2 period behind it, needs its own look once lin ends at ss_cold.
 
 Status
 ------
