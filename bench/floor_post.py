@@ -9,8 +9,8 @@ import evmeas
 REFERENCE = 10e-9
 SMALL = [("100p", 100e-12), ("10p", 10e-12)]
 
-# ramp windows after each release: OUT 0.1 V to 0.3 V below VREFH at 10 nA, as in the lin bench,
-# and 100 us for the small currents once the loop has settled from the release
+# ramp windows: OUT 0.1 V to 0.3 V below VREFH after the first event at 10 nA, as in the lin
+# bench, and 100 us after each release for the small currents once the loop has settled
 REFERENCE_WINDOW = (1e-6, 3e-6)
 SMALL_WINDOW = (5e-6, 105e-6)
 
@@ -24,7 +24,7 @@ def main():
     out = evmeas.column(data, "v(xdut.out)")
 
     reference_rate = evmeas.segment_rate(time, event, threshold, segments[0])
-    reference_slope = evmeas.falling_ramp(time, out, event, threshold, segments[0], *REFERENCE_WINDOW)
+    reference_slope = evmeas.ramp_after_event(time, out, event, threshold, segments[0], *REFERENCE_WINDOW)
     fit = reference_rate / REFERENCE
 
     figures = []

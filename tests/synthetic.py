@@ -1,4 +1,5 @@
 """Waveforms of an idealised converter run, written as ngspice wrdata files."""
+import math
 
 VREFL = 1.0
 VREFH = 2.0
@@ -7,7 +8,7 @@ MIRROR = {1: 1.0, 2: 0.1}
 
 
 class Segment:
-    def __init__(self, current, number, duration, charge=None, ramp=1.0, widths=None):
+    def __init__(self, current, number, duration, charge=None, ramp=1.0, widths=None, kick=0.0):
         self.current = current
         self.number = number
         self.duration = duration
@@ -15,6 +16,8 @@ class Segment:
         self.charge = charge if charge is not None else CAPACITOR[number] / MIRROR[number]
         self.ramp = ramp
         self.widths = widths
+        # OUT moves by kick over about 1 us after the release, as the sensor settles
+        self.kick = kick
 
 
 def event_times(segment, release):
@@ -76,6 +79,8 @@ def converter(segments, vdd=3.3, vddd=1.2, step=100e-9, first_fall=3e-6, hold=1e
         rate = segment.ramp * segment.current * MIRROR[segment.number] / CAPACITOR[segment.number]
         sign = -1.0 if segment.number == 1 else 1.0
         out = start_level + sign * rate * (time - last)
+        if last == release:
+            out += sign * segment.kick * (1.0 - math.exp(-(time - release) / 1e-6))
         return 1.0, out, level
 
     names = ["time", "v(xdut.ev)", "v(xdut.out)", "v(rst_n)", "v(xdut.xflag)"] + list(extra or {})

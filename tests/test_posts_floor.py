@@ -69,3 +69,16 @@ def test_missing_garbled_and_unknown(tmp_path):
     write(tmp_path, 0.99, 0.99, unknown_at=100e-6)
     code, figures = posts.run("floor_post.py", tmp_path)
     assert code != 0 and figures == {}
+
+
+def test_reference_ramp_clear_of_the_release(tmp_path):
+    # a 50 mV settling step after the 10 nA release would bias a ramp read right after it by about 8 %
+    segments = [Segment(10e-9, 1, DURATIONS[0], ramp=0.99, kick=0.05),
+                Segment(100e-12, 1, DURATIONS[1], ramp=0.99 * 1.05),
+                Segment(10e-12, 1, DURATIONS[2], ramp=0.99 * 0.6)]
+    names, rows = synthetic.converter(segments)
+    synthetic.write(tmp_path / "floor.dat", names, rows)
+    code, figures = posts.run("floor_post.py", tmp_path)
+    assert code == 0
+    assert abs(figures["err_100p_pct"] - 5.0) < 0.05
+    assert abs(figures["err_10p_pct"] - 40.0) < 0.05
