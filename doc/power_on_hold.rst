@@ -86,4 +86,4 @@ The pwrup bench brings VDDA up at the start, with 10 nA flowing in range 1 and t
      - 0.018
      - 71
 
-All are signoff sim dev runs on the schematic. At ff_hot the figure sits close to the limit, as the reset bench's does (18.16% in CI). Its cause was not studied here.
+All are signoff sim dev runs on the schematic. In a plain ngspice run of the same deck at tt with the hold taken out (drv's RST straight from the level shifter), RST stayed at 0 V while VDDD was absent, OUT ran to 0 V within 20 us, IIN rose to 58 mV above VREFL by 50 us, and the post script failed on the hold check. At ff_hot the figure sits close to the limit, as the reset bench's does (18.16% in CI). Its cause was not studied here.
