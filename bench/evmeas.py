@@ -176,16 +176,6 @@ def falling_ramp(time, out, event, threshold, segment, start, stop):
     return -slope(time, out, release + start, release + stop)
 
 
-def ramp_after_event(time, out, event, threshold, segment, start, stop):
-    # the sensor settles to the OTA offset for about a microsecond after a release, so a
-    # reference ramp is taken after the first event, clear of it
-    release, end = segment
-    edges = rising_edges(time, event, threshold, release, end)
-    if not edges:
-        raise MeasureError("no event to open the ramp window")
-    return falling_ramp(time, out, event, threshold, (edges[0] + 50e-9, end), start, stop)
-
-
 def report(name, value):
     if value is None or not math.isfinite(value):
         raise MeasureError(f"{name} is not a finite number")

@@ -9,9 +9,10 @@ import evmeas
 REFERENCE = 10e-9
 SMALL = [("100p", 100e-12), ("10p", 10e-12)]
 
-# ramp windows: OUT 0.1 V to 0.3 V below VREFH after the first event at 10 nA, as in the lin
-# bench, and 100 us after each release for the small currents once the loop has settled
-REFERENCE_WINDOW = (1e-6, 3e-6)
+# ramp windows after each release, once the sensor has settled to the OTA offset: 3 us to 6 us at
+# 10 nA, before the first event, and 100 us for the small currents. The swap recovery lasts over
+# a microsecond at ff_hot, so no window follows an event.
+REFERENCE_WINDOW = (3e-6, 6e-6)
 SMALL_WINDOW = (5e-6, 105e-6)
 
 
@@ -24,7 +25,7 @@ def main():
     out = evmeas.column(data, "v(xdut.out)")
 
     reference_rate = evmeas.segment_rate(time, event, threshold, segments[0])
-    reference_slope = evmeas.ramp_after_event(time, out, event, threshold, segments[0], *REFERENCE_WINDOW)
+    reference_slope = evmeas.falling_ramp(time, out, event, threshold, segments[0], *REFERENCE_WINDOW)
     fit = reference_rate / REFERENCE
 
     figures = []

@@ -39,8 +39,7 @@ def readings(data, segments, threshold):
             from_periods[name] = evmeas.segment_rate(time, event, threshold, segment)
         if method in ("ramp", "both"):
             start, stop = ramp_window(current)
-            ramp = evmeas.ramp_after_event if method == "both" else evmeas.falling_ramp
-            from_ramp[name] = ramp(time, out, event, threshold, segment, start, stop)
+            from_ramp[name] = evmeas.falling_ramp(time, out, event, threshold, segment, start, stop)
 
     reference = FIT[1]
     rate = dict(from_periods)

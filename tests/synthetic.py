@@ -16,7 +16,7 @@ class Segment:
         self.charge = charge if charge is not None else CAPACITOR[number] / MIRROR[number]
         self.ramp = ramp
         self.widths = widths
-        # OUT moves by kick over about 1 us after the release, as the sensor settles
+        # OUT moves by kick over about a microsecond after the release, as the sensor settles
         self.kick = kick
 
 
@@ -80,7 +80,7 @@ def converter(segments, vdd=3.3, vddd=1.2, step=100e-9, first_fall=3e-6, hold=1e
         sign = -1.0 if segment.number == 1 else 1.0
         out = start_level + sign * rate * (time - last)
         if last == release:
-            out += sign * segment.kick * (1.0 - math.exp(-(time - release) / 1e-6))
+            out += sign * segment.kick * (1.0 - math.exp(-(time - release) / 0.3e-6))
         return 1.0, out, level
 
     names = ["time", "v(xdut.ev)", "v(xdut.out)", "v(rst_n)", "v(xdut.xflag)"] + list(extra or {})

@@ -72,7 +72,7 @@ def test_missing_garbled_and_unknown(tmp_path):
 
 
 def test_reference_ramp_clear_of_the_release(tmp_path):
-    # a 50 mV settling step after the 10 nA release would bias a ramp read right after it by about 8 %
+    # a 50 mV settling step after the 10 nA release biases a ramp read 1 us to 3 us after it by about 1 %
     segments = [Segment(10e-9, 1, DURATIONS[0], ramp=0.99, kick=0.05),
                 Segment(100e-12, 1, DURATIONS[1], ramp=0.99 * 1.05),
                 Segment(10e-12, 1, DURATIONS[2], ramp=0.99 * 0.6)]
