@@ -69,7 +69,7 @@ rsen2 iin vrefl 100G
 xsteer iin vrefl cgin mout vrefl off on on off on off off on vdda 0 steer
 xcgdut cgin cgsense vrefl off on vdda 0 cgout icg tap cg
 * without these the operating point of the whole deck fails at ss_cold
-.nodeset v(cgin)=1.0 v(cgsense)=1.0 v(iin)=1.0 v(xcgdut.gate)=0.4
+.nodeset v(cgin)=1.0 v(cgsense)=1.0 v(iin)=1.0 v(xcgdut.gate)=0.4 v(xcgdut.wake)=3.0
 xmirror cgout mout 0 tap mirror
 * cg probe between CGIN and the amplifier's sense input
 vpc cgin cgsense dc 0 ac {vinjc}

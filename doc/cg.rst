@@ -28,9 +28,11 @@ Design
 
 The amplifier is a PMOS pair (MIN1 on SENSE, MIN2 on VREFL) with an NMOS mirror load. Its output is the gate of MCG, which must reach down to 0.18 V (10 uA at ss_cold) and up to 0.77 V (64 nA at ff_hot). MCG is 80 um / 1 um, so its gate stays high enough for the load device to keep its gain at 10 uA and ss_cold. With the well at the source, MCG has no back bias.
 
-The loop has two poles: the amplifier output with the gate capacitor, and CGIN, where the 10 pF sensor meets the transconductance of MCG. The second pole moves with the input current, from about 18 kHz at 64 nA and 105 C to several megahertz at 10 uA. The amplifier tail therefore follows the input. A fixed tail of about 1 nA (ICG/67) keeps the loop alive with no input, and an adaptive tail of IN/4, taken from a tap unit on the mirror gate, raises the crossover and the slew rate with the current. A series device MLIM limits the adaptive tail to about 560 nA, so the amplifier stays under 1 uA at 10 uA. The gate capacitor of 5.5 pF (four 30 um x 30 um cap_cmim) sets the crossover near 5 kHz at 64 nA, where the margin is smallest.
+The loop has two poles: the amplifier output with the gate capacitor, and CGIN, where the 10 pF sensor meets the transconductance of MCG. The second pole moves with the input current, from about 18 kHz at 64 nA and 105 C to several megahertz at 10 uA. The amplifier tail therefore follows the input. A fixed tail of ICG/16 keeps the loop alive with no input, and an adaptive tail of IN/4, taken from a tap unit on the mirror gate, raises the crossover and the slew rate with the current. A series device MLIM limits the adaptive tail to about 560 nA, so the amplifier stays under 1 uA at 10 uA. The gate capacitor of 5.5 pF (four 30 um x 30 um cap_cmim) sets the crossover near 7 kHz at 64 nA, where the margin is smallest. The crossover therefore exceeds 10 kHz above about 100 nA, where the CGIN pole has moved up in proportion.
 
-In range 1 CGIN carries no sensor, so its pole lies far above any crossover. A range-1 tail of about 3 ICG is added there, which lets the loop start from power-up in about 15 us and hold CGIN quickly after a down-switch. It is removed by RANGE2 before the sensor is connected.
+In range 1 CGIN carries no sensor, so its pole lies far above any crossover. A range-1 tail of 8 ICG is added there, so the gate slews 0.5 V in about 5 us after power-up. RANGE2 removes it before the sensor is connected, and the fixed tail then clears its remainder from the load mirror within a few microseconds.
+
+The mirror input carries about 7 pF of gate. After power-up the replica alone would need about 50 us to charge it, so a helper of about 7 ICG is added into the mirror input while the mirror carries less than half the replica current. The comparison is made at WAKE between IN/8 (from TAP) and ICG/16, and the helper is cut off in range 2 by MHS, so it never adds to the sensor current.
 
 The replica source is a PMOS copy of the ICG diode, about 75 nA at tt, switched onto CGIN by an NMOS (0.5 um / 1 um) with its gate on RANGE1. No PMOS drain sits on CGIN: in range 2 the switch is off with its gate at VSS and its channel at 1.0 V, the case that leaks about 0.02 pA at ff_hot in the kit notes, against 64 nA. The replica follows the bias cell, so it moves with temperature like ICG (roughly 55 to 95 nA over the corners).
 
@@ -43,18 +45,24 @@ Sizes
 Device Size (W / L)       Reason
 ====== ================== ==================================================================
 MCG    80 um / 1 um, ng 8 gate above 0.17 V at 10 uA and ss_cold; own n-well on CGIN
-CC1-4  30 um x 30 um each 5.5 pF on the gate, crossover near 5 kHz at 64 nA
+CC1-4  30 um x 30 um each 5.5 pF on the gate, crossover near 7 kHz at 64 nA
 MIN1-2 40 um / 2 um, ng 4 weak inversion up to the largest adaptive tail
 MLD1-2 8 um / 10 um       low saturation voltage, gain kept at 0.18 V on the gate
-MBI    4 um / 8 um        ICG diode, reference of the tails and the replica
-MTF    0.3 um / 40 um     fixed tail, about 1 nA
-MTD    1 um / 4 um        TAP diode; small gates so the tail follows a step within 2 us
-MTA    10 um / 4 um       adaptive tail, IN/4
+MBI    4 um / 8 um        ICG diode, reference of the tails, the replica and the helper
+MTF    0.5 um / 16 um     fixed tail, ICG/16
+MTD    0.5 um / 2 um      TAP diode; small gates so the tail follows the mirror quickly
+MTA    5 um / 2 um        adaptive tail, IN/4
 MLIM   32 um / 8 um, ng 4 limit of the adaptive tail, about 8 ICG
-MBO    12 um / 8 um, ng 2 range-1 tail, about 3 ICG
+MBO    32 um / 8 um, ng 4 range-1 tail, 8 ICG
 MBS    1 um / 1 um        opens the range-1 tail in range 2
 MRP    3.8 um / 8 um      replica, about 75 nA at tt
 MRS    0.5 um / 1 um      replica switch, NMOS so that CGIN carries no PMOS drain
+MWT    2.5 um / 2 um      IN/8 into WAKE
+MWF    1 um / 8 um        ICG/4 into the wake reference diode MWD (4 um / 4 um)
+MWR    1 um / 4 um        ICG/16 out of WAKE
+MHB    28 um / 8 um, ng 4 helper current, about 7 ICG
+MHS    1 um / 2 um        helper off in range 2
+MHP    1 um / 1 um        helper switch, on while WAKE is low
 ====== ================== ==================================================================
 
 The mirror keeps its 40 input and 4 output units of 100 um2, each its own instance, its self-biased cascodes and its dummies. The plain common gate and its bias diode are gone, and one extra unit (MTAP) on the mirror gate supplies TAP. It lies outside the ratio and needs no cascode.
@@ -68,7 +76,5 @@ RESULTS_TABLE
 
 Limitations
 -----------
-
-The mirror input carries about 7 pF of gate, so after power-up the replica needs about 50 us to bring the mirror to its operating point, and the cg loop itself about 15 us. The frange bench switches up 17 us after the supply ramp, before either has settled, which sets its figures at tt (see the results). A range change well after power-up is shown by the late up-switch run.
 
 At a range change the replica and the sensor exchange places at CGIN. CGIN moves by about the difference of the two currents over the transconductance of MCG (nUT ln of their ratio), a few millivolts when the replica is within 10% of the sensor current, and the loop removes it within a few tens of microseconds at 64 nA. Because the replica follows the bias cell, the difference is largest at the temperature extremes.

@@ -144,18 +144,18 @@ C {lab_pin.sym} 2140 300 0 0 {name=l82 lab=ICG}
 C {lab_pin.sym} 2180 330 0 1 {name=l83 lab=HB}
 C {lab_pin.sym} 2180 300 0 1 {name=l84 lab=VDDA}
 T {helper current, about 7 ICG: wakes the mirror gate in about 6 us instead of 50 us} 2100 342 0 0 0.15 0.15 {}
-C {hvp.sym} 2160 600 0 0 {name=MHS w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u}
-C {lab_pin.sym} 2180 570 0 1 {name=l85 lab=HB}
-C {lab_pin.sym} 2140 600 0 0 {name=l86 lab=RANGE2}
-C {lab_pin.sym} 2180 630 0 1 {name=l87 lab=HS}
+C {hvp.sym} 2160 600 0 0 {name=MWK w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u}
+C {lab_pin.sym} 2180 570 0 1 {name=l85 lab=VDDA}
+C {lab_pin.sym} 2140 600 0 0 {name=l86 lab=RANGE1}
+C {lab_pin.sym} 2180 630 0 1 {name=l87 lab=WAKE}
 C {lab_pin.sym} 2180 600 0 1 {name=l88 lab=VDDA}
-T {off in range 2, so the helper never adds to the sensor current} 2100 642 0 0 0.15 0.15 {}
-C {hvp.sym} 2520 300 0 0 {name=MHP w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u}
-C {lab_pin.sym} 2540 270 0 1 {name=l89 lab=HS}
+T {holds WAKE high in range 2, so the helper never adds to the sensor current} 2100 642 0 0 0.15 0.15 {}
+C {hvp.sym} 2520 300 0 0 {name=MHP w=1u l=4u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u}
+C {lab_pin.sym} 2540 270 0 1 {name=l89 lab=HB}
 C {lab_pin.sym} 2500 300 0 0 {name=l90 lab=WAKE}
 C {lab_pin.sym} 2540 330 0 1 {name=l91 lab=OUT}
 C {lab_pin.sym} 2540 300 0 1 {name=l92 lab=VDDA}
-T {helper into the mirror input, off once WAKE is high} 2460 342 0 0 0.15 0.15 {}
+T {helper into the mirror input, off once WAKE is high; long against leakage into OUT} 2460 342 0 0 0.15 0.15 {}
 C {capa.sym} 2900 0 0 0 {name=CW1 m=1 value=10f}
 C {lab_pin.sym} 2900 -30 0 0 {name=l93 lab=CGIN}
 C {lab_pin.sym} 2900 30 0 0 {name=l94 lab=VSS}

@@ -4,11 +4,11 @@ ORCIF is an auto-ranging current-to-frequency converter IP on IHP SG13G2 (sg13_h
 
 ```
  IIN --+--[T1]----------------------------+ S (virtual ground at VREFL)
-       +--[T2]--[common gate]--[mirror 10:1]--[T3]--+     C1a C1b (100 fF), C2a C2b (1 pF)
+       +--[T2]--[cg]-----------[mirror 10:1]--[T3]--+     C1a C1b (100 fF), C2a C2b (1 pF)
        +--[park]--> VREFL                  |        with swap and precharge switches
                                            +--(-)
                                    VREFL --(+) OTA >--- OUT --> disc --> EV
- bias (constant-gm, start-up) --> OTA, disc, common gate       |          |
+ bias (constant-gm, start-up) --> OTA, disc, cg                |          |
  drv <-- lsup <-- ctrl (SystemVerilog, VDDD) <-- lsdn <--------+----------+
   +--> swap, precharge and steering switches          CLK, RST_N, FORCE, FRANGE --> EVT, RANGE, OVR
 ```
@@ -51,6 +51,7 @@ CPU time of one ngspice run in that CI run (single-threaded, on this machine): c
 | disc | xschem | `xschem/disc.sch` |
 | tg, tgw | xschem | `xschem/tg.sch`, `xschem/tgw.sch` |
 | mirror | xschem | `xschem/mirror.sch` |
+| cg (regulated common gate, described in `doc/cg.rst`) | xschem | `xschem/cg.sch` |
 | drv | SPICE | `spice/drv.spice` |
 | inv, nand2, nor2, nand3, nor3 (gate leaves of drv) | xschem | `xschem/inv.sch`, `xschem/nand2.sch` and so on |
 | lsup, lsdn | xschem | `xschem/lsup.sch`, `xschem/lsdn.sch` |
