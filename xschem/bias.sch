@@ -68,12 +68,12 @@ C {lab_pin.sym} 740 -630 0 1 {name=l36 lab=VDDA}
 C {lab_pin.sym} 740 -600 0 1 {name=l37 lab=VDDA}
 C {lab_pin.sym} 700 -600 0 0 {name=l38 lab=VSS}
 T {always on, one device: a stack of long devices drew its inner nodes far below VSS in the supply ramp (kit models) and stopped converter runs} 660 -558 0 0 0.15 0.15 {}
-C {hvn.sym} 720 400 0 0 {name=MSN w=10u l=2u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u}
+C {hvn.sym} 720 400 0 0 {name=MSN w=40u l=2u ng=4 ad=7.6p as=10.6p pd=41.52u ps=62.12u}
 C {lab_pin.sym} 740 370 0 1 {name=l51 lab=ST}
 C {lab_pin.sym} 740 430 0 1 {name=l52 lab=VSS}
 C {lab_pin.sym} 740 400 0 1 {name=l53 lab=VSS}
 C {lab_pin.sym} 700 400 0 0 {name=l54 lab=NG}
-T {a quarter of MN1, outruns the pull-up} 660 442 0 0 0.15 0.15 {}
+T {same as MN1: outruns the single pull-up at every corner, also at ss_cold} 660 442 0 0 0.15 0.15 {}
 C {hvn.sym} 1080 0 0 0 {name=MS1 w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u}
 C {lab_pin.sym} 1100 -30 0 1 {name=l55 lab=PG}
 C {lab_pin.sym} 1100 30 0 1 {name=l56 lab=NG}
