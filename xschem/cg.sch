@@ -132,12 +132,12 @@ C {lab_pin.sym} 1780 900 0 0 {name=l74 lab=WREF}
 C {lab_pin.sym} 1820 930 0 1 {name=l75 lab=VSS}
 C {lab_pin.sym} 1820 900 0 1 {name=l76 lab=VSS}
 T {diode for the wake reference} 1740 942 0 0 0.15 0.15 {}
-C {hvn.sym} 2160 900 0 0 {name=MWR w=1.5u l=4u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u}
+C {hvn.sym} 2160 900 0 0 {name=MWR w=1u l=4u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u}
 C {lab_pin.sym} 2180 870 0 1 {name=l77 lab=WAKE}
 C {lab_pin.sym} 2140 900 0 0 {name=l78 lab=WREF}
 C {lab_pin.sym} 2180 930 0 1 {name=l79 lab=VSS}
 C {lab_pin.sym} 2180 900 0 1 {name=l80 lab=VSS}
-T {3 ICG/32: WAKE falls while the mirror carries under about 3/4 of the replica, as after power-up} 2100 942 0 0 0.15 0.15 {}
+T {ICG/16: WAKE falls while the mirror carries well under the replica current, as after power-up} 2100 942 0 0 0.15 0.15 {}
 C {hvp.sym} 2160 300 0 0 {name=MHB w=28u l=8u ng=4 ad=5.32p as=7.42p pd=29.52u ps=44.12u}
 C {lab_pin.sym} 2180 270 0 1 {name=l81 lab=VDDA}
 C {lab_pin.sym} 2140 300 0 0 {name=l82 lab=ICG}
