@@ -137,21 +137,21 @@ C {lab_pin.sym} 2180 870 0 1 {name=l77 lab=WAKE}
 C {lab_pin.sym} 2140 900 0 0 {name=l78 lab=WREF}
 C {lab_pin.sym} 2180 930 0 1 {name=l79 lab=VSS}
 C {lab_pin.sym} 2180 900 0 1 {name=l80 lab=VSS}
-T {ICG/16: WAKE falls while the mirror carries under half the replica, as after power-up} 2100 942 0 0 0.15 0.15 {}
+T {ICG/16: WAKE falls while the mirror carries well under the replica current, as after power-up} 2100 942 0 0 0.15 0.15 {}
 C {hvp.sym} 2160 300 0 0 {name=MHB w=28u l=8u ng=4 ad=5.32p as=7.42p pd=29.52u ps=44.12u}
 C {lab_pin.sym} 2180 270 0 1 {name=l81 lab=VDDA}
 C {lab_pin.sym} 2140 300 0 0 {name=l82 lab=ICG}
 C {lab_pin.sym} 2180 330 0 1 {name=l83 lab=HB}
 C {lab_pin.sym} 2180 300 0 1 {name=l84 lab=VDDA}
 T {helper current, about 7 ICG: wakes the mirror gate in about 6 us instead of 50 us} 2100 342 0 0 0.15 0.15 {}
-C {hvp.sym} 2160 600 0 0 {name=MHS w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u}
-C {lab_pin.sym} 2180 570 0 1 {name=l85 lab=HB}
-C {lab_pin.sym} 2140 600 0 0 {name=l86 lab=RANGE2}
-C {lab_pin.sym} 2180 630 0 1 {name=l87 lab=HS}
+C {hvp.sym} 2160 600 0 0 {name=MWK w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u}
+C {lab_pin.sym} 2180 570 0 1 {name=l85 lab=VDDA}
+C {lab_pin.sym} 2140 600 0 0 {name=l86 lab=RANGE1}
+C {lab_pin.sym} 2180 630 0 1 {name=l87 lab=WAKE}
 C {lab_pin.sym} 2180 600 0 1 {name=l88 lab=VDDA}
-T {off in range 2, so the helper never adds to the sensor current} 2100 642 0 0 0.15 0.15 {}
-C {hvp.sym} 2520 300 0 0 {name=MHP w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u}
-C {lab_pin.sym} 2540 270 0 1 {name=l89 lab=HS}
+T {holds WAKE high in range 2, so the helper never adds to the sensor current} 2100 642 0 0 0.15 0.15 {}
+C {hvp.sym} 2520 300 0 0 {name=MHP w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u}
+C {lab_pin.sym} 2540 270 0 1 {name=l89 lab=HB}
 C {lab_pin.sym} 2500 300 0 0 {name=l90 lab=WAKE}
 C {lab_pin.sym} 2540 330 0 1 {name=l91 lab=OUT}
 C {lab_pin.sym} 2540 300 0 1 {name=l92 lab=VDDA}
