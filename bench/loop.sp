@@ -1,4 +1,6 @@
-integrator loop gain in both ranges and the cg loop gain at 64 nA and 10 uA
+loop gain of the integrator in both ranges and of the cg loop, on the converter's own blocks
+.include $ROOT/spice/core1.spice
+.include $ROOT/spice/pair2.spice
 .include $ROOT/spice/steer.spice
 
 * supplies and references
@@ -8,7 +10,8 @@ rrl vrl_src vrefl 1k
 vrh vrh_src 0 2.0
 rrh vrh_src vrefh 1k
 
-* range selection: switch gates and the disc range input
+* enables as drv holds them inside a period: range 1 integrates on C1a with C1b and both
+* C2 precharged, range 2 integrates on C2a with C2b and both C1 precharged
 ven1 en1 0 {vdd*(1-range2)}
 ven1b en1b 0 {vdd*range2}
 ven2 en2 0 {vdd*range2}
@@ -16,197 +19,147 @@ ven2b en2b 0 {vdd*(1-range2)}
 voff off 0 0
 von on 0 {vdd}
 
-* bias and its other consumers
+* the converter's analog blocks, wired as in orcif
 xbias vdda 0 iota idisc icg icas bias
 vib iota ib 0
-xcasa icas icas cas 0 sg13_hv_nmos w=1u l=4u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xcasb cas cas 0 0 sg13_hv_nmos w=1u l=4u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-
-* amplifier and its load
 xota vdda 0 vrefl inn out ib ota
-xdisc vdda 0 out vrefl vrefh en2 ev idisc disc
-cev ev 0 15f
-
-* C1a active in range 1 and precharged in range 2, its twin parked
-xs1a s c1s en1 en1b vdda 0 tg
-xc1 c1o c1s cap_cmim w=8.12u l=8.12u
-xo1a c1o out en1 en1b vdda 0 tg
-xp1s c1s vrefl en1b en1 vdda 0 tg
-xp1o vrefh c1o en1b en1 vdda 0 tg
-xs1b s vrefl off on vdda 0 tg
-xo1b vrefh out off on vdda 0 tg
-
-* C2a, ten C1 units, active in range 2 and precharged in range 1, its twin parked
-xs2a s c2s en2 en2b vdda 0 tg
-xc2u0 c2o c2s cap_cmim w=8.12u l=8.12u
-xc2u1 c2o c2s cap_cmim w=8.12u l=8.12u
-xc2u2 c2o c2s cap_cmim w=8.12u l=8.12u
-xc2u3 c2o c2s cap_cmim w=8.12u l=8.12u
-xc2u4 c2o c2s cap_cmim w=8.12u l=8.12u
-xc2u5 c2o c2s cap_cmim w=8.12u l=8.12u
-xc2u6 c2o c2s cap_cmim w=8.12u l=8.12u
-xc2u7 c2o c2s cap_cmim w=8.12u l=8.12u
-xc2u8 c2o c2s cap_cmim w=8.12u l=8.12u
-xc2u9 c2o c2s cap_cmim w=8.12u l=8.12u
-xo2a c2o out en2 en2b vdda 0 tgw
-xp2s c2s vrefl en2b en2 vdda 0 tg
-xp2o vrefl c2o en2b en2 vdda 0 tgw
-xs2b s vrefl off on vdda 0 tg
-xo2b vrefl out off on vdda 0 tgw
-
-* the sensor sits on S in range 1 and the mirror output in range 2; the steering
-* switches are left out, so their series resistance adds no phase lead
-csen s vrefl {10p*(1 - range2) + 1f}
-rsen s vrefl 100G
-* mirror output estimate
-cmo s 0 {2p*range2 + 1f}
-
-* cg loop: sensor through T2 of steer into cg and mirror, range 2; the mirror output runs
-* through T3 to the virtual ground, which stands at VREFL here
-isen vrefl iin dc {iin}
-csen2 iin vrefl 10p
-rsen2 iin vrefl 100G
-xsteer iin vrefl cgin mout vrefl off on on off on off off on vdda 0 steer
-xcgdut cgin cgsense vrefl off on vdda 0 cgout icg tap cg
-* without these the operating point of the whole deck fails at ss_cold
-.nodeset v(cgin)=1.0 v(cgsense)=1.0 v(iin)=1.0 v(xcgdut.gate)=0.4 v(xcgdut.wake)=3.0
+xcore1 s out vrefl vrefh en2 ev en1 en1b off on en2 en2b on off idisc vdda 0 core1
+xpair2 s out vrefl en2 en2b off on en1 en1b on off vdda 0 pair2
+xsteer iin s cgin mout vrefl en1 en1b en2 en2b en2 en2b off on vdda 0 steer
+xcg cgin cgsense vrefl en1 en2 vdda 0 cgout icg tap cg
 xmirror cgout mout 0 tap mirror
-* cg probe between CGIN and the amplifier's sense input
-vpc cgin cgsense dc 0 ac {vinjc}
-ipc 0 cgin dc 0 ac {iinjc}
-.param iin=64n vinjc=0 iinjc=0
+* drv's EV input gates
+cev ev 0 15f
+* orcif's wire loads
+cws s 0 20f
+cwo out 0 20f
 
-* loop probe: tian's voltage and current injection at the OTA input
+* sensor
+isen vrefl iin dc {iin}
+csen iin vrefl 10p
+rsen iin vrefl 100G
+
+* without these the operating point fails at ss_cold
+.nodeset v(s)=1.0 v(inn)=1.0 v(out)=1.3 v(mout)=1.0 v(xsteer.m1)=1.0
++ v(cgin)=1.0 v(cgsense)=1.0 v(iin)=1.0 v(xcg.gate)=0.4 v(xcg.wake)=3.0
+
+* integrator probe at the OTA input and cg probe at the amplifier's sense input (tian)
 vp s inn dc 0 ac {vinj}
 ip 0 s dc 0 ac {iinj}
+vpc cgin cgsense dc 0 ac {vinjc}
+ipc 0 cgin dc 0 ac {iinjc}
 
 * S has no dc path of its own, so a 1e12 H choke from OUT closes the loop for the
-* operating point only; its source places OUT at VREFL + lev
+* operating point only; its source places OUT at S + lev
 lop out lev 1e12
 vlev lev s dc {lev}
 
-.param range2=0 vinj=1 iinj=0 lev=0.3
-
-* rshunt gives every node 10 GOhm to ground, without which the operating point does not
-* converge at every corner; it changes the loop gain only far below the crossover
-.option method=gear reltol=1e-4 rshunt=1e10
-.save v(s) v(out) i(vp) i(vib) v(cgin) v(vrefl) i(vpc)
+.param range2=0 iin=10n lev=0.3 vinj=0 iinj=0 vinjc=0 iinjc=0
+.option method=gear reltol=1e-4
+.save v(s) v(out) v(cgin) v(vrefl) i(vp) i(vpc) i(vib)
 
 .control
 set num_threads=1
-set ranges = ( 0 0 1 1 )
-set levels = ( 0.3 0.7 0.7 0.3 )
-set runs = ( )
+
+* cases: range, input current, OUT above S, probe (1 integrator, 2 cg); the integrator at
+* both ends of its swing, clear of the disc thresholds
+set ranges = ( 0 0 1 1 1 1 1 1 )
+set currents = ( 10e-9 10e-9 64e-9 64e-9 10e-6 10e-6 64e-9 10e-6 )
+set levels = ( 0.3 0.7 0.7 0.3 0.7 0.3 0.5 0.5 )
+set probes = ( 1 1 1 1 1 1 2 2 )
+set margins = ( )
+set crossings = ( )
 set good = 1
 
-* each range with OUT 0.3 V inside either end of its swing, clear of the disc thresholds
 let k = 1
-while k <= 4
+while k <= 8
   alterparam range2 = $ranges[$&k]
+  alterparam iin = $currents[$&k]
   alterparam lev = $levels[$&k]
-  alterparam vinj = 1
-  alterparam iinj = 0
+  let probe = $probes[$&k]
+
+  * the cg amplifier runs on a few nanoamperes at 64 nA, so a shunt of 10 GOhm would move
+  * its tail; the integrator's operating point needs that shunt at some corners, so only
+  * the cg cases shunt every node with 100 TOhm instead. reset restores the deck's options.
+  if probe = 1
+    alterparam vinj = 1
+    alterparam iinj = 0
+    alterparam vinjc = 0
+    alterparam iinjc = 0
+  else
+    alterparam vinj = 0
+    alterparam iinj = 0
+    alterparam vinjc = 1
+    alterparam iinjc = 0
+  end
   reset
+  if probe = 1
+    option rshunt=1e10
+  else
+    option rshunt=1e14
+  end
   op
-  let miss = abs(v(out) - 1 - $levels[$&k])
+  let miss = abs(v(out) - v(s) - $levels[$&k])
+  let cgmiss = abs(v(cgin) - v(vrefl))
   if miss > 0.05 | -i(vib) < 0.3e-6
     set good = 0
   end
-  ac dec 20 1 1g
-  set runs = ( $runs $curplot )
-  alterparam vinj = 0
-  alterparam iinj = 1
-  reset
-  ac dec 20 1 1g
-  set runs = ( $runs $curplot )
-  let k = k + 1
-end
-
-* cg loop at the two ends of range 2, integrator probes idle. The cg amplifier runs on a
-* few nanoamperes at 64 nA, and the 10 GOhm shunt of the integrator runs would raise its
-* tail by a third, so these runs shunt every node with 100 TOhm instead.
-* reset restores the deck's options, so the shunt is set again after each one.
-alterparam vinj = 0
-alterparam iinj = 0
-alterparam range2 = 1
-alterparam lev = 0.3
-set currents = ( 64e-9 10e-6 )
-let k = 1
-while k <= 2
-  alterparam iin = $currents[$&k]
-  alterparam vinjc = 1
-  alterparam iinjc = 0
-  reset
-  option rshunt=1e14
-  op
-  let cgmiss = abs(v(cgin) - v(vrefl))
-  if cgmiss > 5e-3 | -i(vib) < 0.3e-6
+  if $ranges[$&k] = 1 & cgmiss > 5e-3
     set good = 0
   end
   ac dec 20 1 1g
-  set runs = ( $runs $curplot )
-  alterparam vinjc = 0
-  alterparam iinjc = 1
+  set first = $curplot
+
+  if probe = 1
+    alterparam vinj = 0
+    alterparam iinj = 1
+  else
+    alterparam vinjc = 0
+    alterparam iinjc = 1
+  end
   reset
-  option rshunt=1e14
+  if probe = 1
+    option rshunt=1e10
+  else
+    option rshunt=1e14
+  end
   ac dec 20 1 1g
-  set runs = ( $runs $curplot )
+
+  if probe = 1
+    let dd = 2*({$first}.i(vp)*v(s) - {$first}.v(s)*i(vp)) + {$first}.v(s) + i(vp)
+  else
+    let dd = 2*({$first}.i(vpc)*v(cgin) - {$first}.v(cgin)*i(vpc)) + {$first}.v(cgin) + i(vpc)
+  end
+  let gain = mag(-1/(1 - 1/dd))
+  let phase = 180 + 180/pi*cph(-1/(1 - 1/dd))
+  let n = length(gain) - 1
+  if gain[0] <= 1 | gain[n] >= 1
+    set good = 0
+  end
+  meas ac case_fc_hz when gain=1 fall=1
+  meas ac case_pm_deg find phase at=case_fc_hz
+  set margins = ( $margins "$&case_pm_deg" )
+  set crossings = ( $crossings "$&case_fc_hz" )
   let k = k + 1
 end
 
-* loop gain from the two injections (tian)
-let d1l = 2*({$runs[1]}.i(vp)*{$runs[2]}.v(s) - {$runs[1]}.v(s)*{$runs[2]}.i(vp)) + {$runs[1]}.v(s) + {$runs[2]}.i(vp)
-let d1h = 2*({$runs[3]}.i(vp)*{$runs[4]}.v(s) - {$runs[3]}.v(s)*{$runs[4]}.i(vp)) + {$runs[3]}.v(s) + {$runs[4]}.i(vp)
-let d2h = 2*({$runs[5]}.i(vp)*{$runs[6]}.v(s) - {$runs[5]}.v(s)*{$runs[6]}.i(vp)) + {$runs[5]}.v(s) + {$runs[6]}.i(vp)
-let d2l = 2*({$runs[7]}.i(vp)*{$runs[8]}.v(s) - {$runs[7]}.v(s)*{$runs[8]}.i(vp)) + {$runs[7]}.v(s) + {$runs[8]}.i(vp)
-let dcl = 2*({$runs[9]}.i(vpc)*{$runs[10]}.v(cgin) - {$runs[9]}.v(cgin)*{$runs[10]}.i(vpc)) + {$runs[9]}.v(cgin) + {$runs[10]}.i(vpc)
-let dch = 2*({$runs[11]}.i(vpc)*{$runs[12]}.v(cgin) - {$runs[11]}.v(cgin)*{$runs[12]}.i(vpc)) + {$runs[11]}.v(cgin) + {$runs[12]}.i(vpc)
-let g1l = mag(-1/(1 - 1/d1l))
-let g1h = mag(-1/(1 - 1/d1h))
-let g2l = mag(-1/(1 - 1/d2l))
-let g2h = mag(-1/(1 - 1/d2h))
-let gcl = mag(-1/(1 - 1/dcl))
-let gch = mag(-1/(1 - 1/dch))
-let pcl = 180 + 180/pi*cph(-1/(1 - 1/dcl))
-let pch = 180 + 180/pi*cph(-1/(1 - 1/dch))
-let p1l = 180 + 180/pi*cph(-1/(1 - 1/d1l))
-let p1h = 180 + 180/pi*cph(-1/(1 - 1/d1h))
-let p2l = 180 + 180/pi*cph(-1/(1 - 1/d2l))
-let p2h = 180 + 180/pi*cph(-1/(1 - 1/d2h))
-let n = length(g1l) - 1
-let lowest = min(min(min(g1l[0], g2l[0]), min(g1h[0], g2h[0])), min(gcl[0], gch[0]))
-let highest = max(max(max(g1l[n], g2l[n]), max(g1h[n], g2h[n])), max(gcl[n], gch[n]))
-
-meas ac f1l when g1l=1 fall=1
-meas ac f1h when g1h=1 fall=1
-meas ac f2l when g2l=1 fall=1
-meas ac f2h when g2h=1 fall=1
-meas ac fcl when gcl=1 fall=1
-meas ac fch when gch=1 fall=1
-meas ac mcl find pcl at=fcl
-meas ac mch find pch at=fch
-meas ac m1l find p1l at=f1l
-meas ac m1h find p1h at=f1h
-meas ac m2l find p2l at=f2l
-meas ac m2h find p2h at=f2h
-
 * every crossing must lie inside the sweep and every operating point on target
-if lowest > 1 & highest < 1 & $good = 1
-  let pm1 = min(m1l, m1h)
-  let pm2 = min(m2l, m2h)
-  let pmcg = min(mcl, mch)
+if $good = 1
+  let pm1 = min($margins[1], $margins[2])
+  let pm2 = min(min($margins[3], $margins[4]), min($margins[5], $margins[6]))
+  let pmcg = min($margins[7], $margins[8])
   let pm = min(min(pm1, pm2), pmcg)
-  let ugfcgl = fcl/1e3
-  let ugfcgh = fch/1e3
-  let ugf1 = max(f1l, f1h)/1e6
-  let ugf2 = max(f2l, f2h)/1e6
+  let ugf1 = max($crossings[1], $crossings[2])/1e6
+  let ugf2 = max(max($crossings[3], $crossings[4]), max($crossings[5], $crossings[6]))/1e6
+  let ugfcgl = $crossings[7]/1e3
+  let ugfcgh = $crossings[8]/1e3
   echo "pm1_deg = $&pm1"
   echo "ugf1_mhz = $&ugf1"
   echo "pm2_deg = $&pm2"
   echo "ugf2_mhz = $&ugf2"
-  echo "pmcg_64n_deg = $&mcl"
+  echo "pmcg_64n_deg = $margins[7]"
   echo "ugfcg_64n_khz = $&ugfcgl"
-  echo "pmcg_10u_deg = $&mch"
+  echo "pmcg_10u_deg = $margins[8]"
   echo "ugfcg_10u_khz = $&ugfcgh"
   echo "pmcg_deg = $&pmcg"
   echo "pm_deg = $&pm"

@@ -115,6 +115,11 @@ xpb2_7 b2b VREFL P2B P2BB VDDA VSS tg
 xpb2_8 b2b VREFL P2B P2BB VDDA VSS tg
 xpb2_9 b2b VREFL P2B P2BB VDDA VSS tg
 
+* range-2 feedback factor: 1 pF from S to VREFL keeps the range-2 crossover near 15 MHz, where the
+* C2 switches cost little phase; without it the loop crossed at 35 MHz with 48 degrees at tt.
+* In range 1 the 10 pF sensor on S dominates, so this changes range 1 little.
+xcs S VREFL cap_cmim w=25.8u l=25.8u
+
 * wire load estimates
 cw1 a2a VSS 10f
 cw2 a2b VSS 10f
