@@ -6,7 +6,7 @@ The floor bench reads 100 pA and 10 pA in range 1 from the OUT ramp over 100 us,
 Result
 ------
 
-The samples below come from one run of ``make floor-mismatch`` on the schematic. The nominal run at ff_hot came from a separate ``signoff sim`` dev run of the same bench, because the target's own nominal runs were stopped before they ended. The dev copies of samples 3 and 4 replace T2 by sw, to separate the T2 leakage from the rest (plain ngspice, schematic).
+One run of ``make floor-mismatch`` on the schematic, with NMOS-only switches on every node at VREFL (T2 included) and the 10 nA reference ramp read 3 us to 6 us after the release:
 
 .. list-table::
    :header-rows: 1
@@ -15,41 +15,19 @@ The samples below come from one run of ``make floor-mismatch`` on the schematic.
      - Error at 100 pA
      - Error at 10 pA
      - Ramp scale (V)
-   * - nominal
-     - 16.5%
-     - 160%
-     - 0.978
-   * - sample 1
-     - 16.4%
-     - 160%
-     - 0.984
-   * - sample 2
-     - 14.6%
-     - 156%
-     - 0.984
-   * - sample 3
-     - 36.0%
-     - 202%
-     - 0.834
-   * - sample 4
-     - 4.6%
-     - 135%
-     - 1.091
-   * - sample 5
-     - 15.1%
-     - 157%
-     - 0.978
-   * - sample 3, T2 as sw
-     - 19.0%
-     - 16.8%
-     - 0.823
-   * - sample 4, T2 as sw
-     - 9.9%
-     - 10.6%
-     - 1.092
+   * - nominal, 105 C
+     - 0.58%
+     - 4.9%
+     - 0.987
+   * - nominal, 70 C
+     - 0.23%
+     - 1.18%
+     - 0.987
+   * - five samples, 105 C
+     - 0.63% to 1.66%
+     - 5.3% to 6.1%
+     - 0.982 to 1.006
 
-The specification's floor row (10% at 100 pA) is missed in every sample. Two causes are visible.
+Every sample meets the specification's floor row (10% at 100 pA) with a wide margin. At 10 pA and 105 C the samples read 5 to 6% off, about 0.5 pA, which is within the stretch row's 10% even at 105 C (that row is judged at 70 C).
 
-T2 is still a tg whose PMOS drain sits on IIN, and it leaks about 16 pA into the sensor at ff_hot. This sets the nominal figure and samples 1, 2 and 5. With T2 as sw the nominal reading is within 0.6% (see the note Leakage into S at ff_hot).
-
-In samples 3 and 4 the error is no longer a leakage. With T2 as sw, the errors at 100 pA and at 10 pA are about equal in percent, so the 100 pA and 10 pA ramps agree with each other and both differ from the 10 nA reference ramp. The reference ramp is taken 1 to 3 us after the release, while the sensor is still charging to the OTA offset through T1 and the slow loop that the sensor makes. With an offset of a few millivolts that charge is tens of femtocoulombs, as large as the 20 fC that the window integrates at 10 nA, and the OUT slope settles only about 3 us after the release (sample 3 reads 0.078 V/us from 1 to 2 us against 0.110 V/us from 4 to 8 us). In sample 4 the first event comes 3.4 us after the release, so the reference window cannot simply move later in the same segment. The reference ramp needs a window after the first event, when the sensor has settled.
+An earlier run of the same target, with T2 still a transmission gate and the reference ramp read 1 us to 3 us after the release, read 4.6% to 36% at 100 pA. T2's PMOS drain leaked about 16 pA into IIN, and in two samples the OTA offset kept the sensor charging through the reference window, so the 100 pA and 10 pA readings were off by the same percentage. The ramp after an event is no better reference at ff_hot, because OUT is still recovering from the swap for more than a microsecond there (OUT slope 0.0998 V/us from 1 us to 3 us after an event against 0.1099 V/us from 3 us to 6 us).
