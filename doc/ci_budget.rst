@@ -77,6 +77,12 @@ Each long deck was run once at tt with a 20 ns maximum step and once at the chos
      - 200 ns: 2.0202
      - 188 / 196
 
+   * - iin (236.5 us)
+     - offset_mv, r2_10u_mv, r2_1u_mv
+     - 2.4499, 2.4499, 0.3418
+     - 200 ns: 2.4501, 2.4501, 0.3416
+     - 156 / 115
+
 ovr keeps the 20 ns step: its 4 MHz clock already sets a breakpoint every 125 ns, and the longer step saved nothing. disc, loop and startup are short and keep their own steps. Every chosen step moved its figures by less than 0.01 points (0.05 points for the 10 pA reading at 70 C), far inside the resolution the rows need.
 
 Budget per bench
@@ -123,6 +129,10 @@ Runs per bench follow the rows it feeds: a row without corners runs at all four,
      - 1
      - 62
      - 60
+   * - iin
+     - 4
+     - 115
+     - 460
    * - disc, loop, startup and the fault's startup reruns
      - 14
      - 5 to 40
@@ -130,7 +140,7 @@ Runs per bench follow the rows it feeds: a row without corners runs at all four,
    * - all
      -
      -
-     - about 4,500
+     - about 5,000
 
 Measured in CI
 --------------
