@@ -76,7 +76,6 @@ Each long deck was run once at tt with a 20 ns maximum step and once at the chos
      - 2.0255
      - 200 ns: 2.0202
      - 188 / 196
-
    * - iin (236.5 us)
      - offset_mv, r2_10u_mv, r2_1u_mv
      - 2.4499, 2.4499, 0.3418
