@@ -4,9 +4,9 @@ XSCHEM_CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(patsubst %,build/xschem/%.spice,$(XSCHEM_CELLS))
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: all netlist rtl sim test signoff autorange crossings floor-mismatch clean
+.PHONY: all netlist rtl layout sim test signoff autorange crossings floor-mismatch clean
 
-all: netlist rtl
+all: netlist rtl layout
 
 netlist: $(NETLISTS)
 
@@ -24,6 +24,21 @@ rtl: build/rtl/ctrl.vvp
 build/rtl/ctrl.vvp: $(RTL) spice/ctrl_cosim.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -s ctrl_cosim -o $@ $(RTL) spice/ctrl_cosim.sv
+
+layout: build/layout/core1.gds build/layout/core1.spice
+
+# Magic reads a script error as the end of its input, so the log must reach the script's last line
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+build/layout/core1.gds: layout/core1.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core1.tcl < /dev/null > build/layout/core1.log 2>&1
+	@grep -q '^core1 written' build/layout/core1.log || { tail -5 build/layout/core1.log; rm -f $@; exit 1; }
+	@! grep -qi 'error\|problems occurred' build/layout/core1.log || { grep -i 'error\|problems occurred' build/layout/core1.log | head -5; rm -f $@; exit 1; }
+
+# the schematic that LVS compares, without the wire-load estimates that the extraction replaces
+build/layout/core1.spice: spice/core1.spice build/xschem/sw.spice build/xschem/tg.spice build/xschem/disc.spice
+	@mkdir -p build/layout
+	{ echo '* core1 with its leaves, for LVS'; cat $(filter build/xschem/%,$^); grep -v '^cw' spice/core1.spice; } > $@
 
 sim: all
 	signoff sim signoff/orcif.toml conv --corner tt
