@@ -49,6 +49,9 @@ set switches {
 # discriminator, drawn from its xschem netlist with IN on OUT and IBIAS on IDISC
 # M1, M2, MT3: split into equal fingers, input pair as ABBA
 set discriminator {
+    MB0   p 2   2    IDISC IDISC VDDA
+    MB1   p 2   2    NB   IDISC VDDA
+    MB2   n 2   2    NB   NB    VSS
     MNXA  n 0.5 0.45 INP  RB    VREFL
     MPXA  p 1   0.4  INP  R     VREFL
     MNXB  n 0.5 0.45 INM  RB    OUT
@@ -59,20 +62,17 @@ set discriminator {
     MPXD  p 1   0.4  INM  RB    VREFH
     MNR   n 0.5 0.45 RB   R     VSS
     MPR   p 1   0.4  RB   R     VDDA
-    MB0   p 2   2    IDISC IDISC VDDA
-    MB1   p 2   2    NB   IDISC VDDA
-    MB2   n 2   2    NB   NB    VSS
     MT1   n 4   2    CS1  NB    VSS
+    MH1   n 2   2    HS   NB    VSS
+    MKD1  n 0.5 4    D1   NB    VSS
+    MP1   p 0.5 0.5  D1   D1    VDDA
+    MH2   n 0.5 0.45 D1   EV    HS
     M1.a  n 2   0.5  D1   INP   CS1
     M2.a  n 2   0.5  D2   INM   CS1
     M2.b  n 2   0.5  D2   INM   CS1
     M1.b  n 2   0.5  D1   INP   CS1
-    MP1   p 0.5 0.5  D1   D1    VDDA
     MP2   p 0.5 0.5  D2   D2    VDDA
-    MKD1  n 0.5 4    D1   NB    VSS
     MKD2  n 0.5 4    D2   NB    VSS
-    MH1   n 2   2    HS   NB    VSS
-    MH2   n 0.5 0.45 D1   EV    HS
     MT2   n 4   2    CS2  NB    VSS
     M3    n 1   0.5  E1   D1    CS2
     M4    n 1   0.5  E2   D2    CS2
@@ -86,8 +86,8 @@ set discriminator {
     M6    n 0.6 0.5  G2   E2    CS3
     MP9   p 0.5 0.5  G2   G2    VDDA
     MP10  p 0.5 0.5  X    G2    VDDA
-    MKG2  n 0.5 4    G2   NB    VSS
     MQ    p 2   0.4  Y    X     VDDA
+    MKG2  n 0.5 4    G2   NB    VSS
     MS    n 2   2    Y    NB    VSS
     MI1   n 0.5 0.45 XB   Y     VSS
     MI2   p 0.5 0.4  XB   Y     VDDA
@@ -95,35 +95,49 @@ set discriminator {
     MI4   p 2   0.4  EV   XB    VDDA
 }
 
-# one channel track per net, bottom to top
-set nets {
-    VSS NB CS1 CS2 CS3 HS D1 D2 E1 E2 X G2 Y XB EV IDISC RB R INP INM
-    VREFL S a1a a1b P1A P1B S1A S1B OUT b1a b1b S1AB S1BB P1AB P1BB VREFH VDDA
+# channel tracks, bottom to top, one list for each section; a net that both sections use
+# keeps its place, so its track runs straight through; the discriminator's last stages
+# sit between tracks whose nets end before them
+set order(switches) {
+    VSS S a1a a1b P1A P1B S1A S1B VREFL b1a b1b OUT VREFH
+    - - - - - - S1AB S1BB P1AB P1BB VDDA
+}
+set order(discriminator) {
+    VSS NB D1 CS1 D2 CS2 E1 HS VREFL E2 CS3 OUT VREFH
+    Y INP G2 R X INM XB RB EV IDISC VDDA
 }
 set pitch 0.5
-set tracks [llength $nets]
+set tracks [llength $order(switches)]
 
 # rows: NMOS diffusion tops at ynmos, PMOS diffusion bottoms at ypmos
 set ynmos 0
 set shift 0.135
 set channel [expr {$ynmos + 1.2}]
 set ypmos [expr {$channel + $pitch * ($tracks - 1) + 1.2}]
-set index 0
-foreach net $nets {
-    set track($net) [expr {$channel + $pitch * $index}]
-    set pins($net) {}
-    incr index
+foreach section {switches discriminator} {
+    set index 0
+    foreach net $order($section) {
+        set y [expr {$channel + $pitch * $index}]
+        if {$net ne "-"} {
+            if {[info exists track($net)] && $track($net) != $y} {
+                error "$net sits on two tracks"
+            }
+            set track($net) $y
+            set pins($net) {}
+        }
+        incr index
+    }
 }
 
-# contacts sit 0.22 um from the gate so that the gate's M2 riser clears them, and the
-# poly contact 0.3 um so that its M1 clears theirs; with one poly contact the generator
-# shifts the diffusion 0.135 um off the origin
+# gates rise on Metal4 and sources and drains on Metal2, which keeps the coupling between
+# a device's own terminals low; contacts sit 0.22 um from the gate, the poly contact
+# 0.3 um so that its M1 clears theirs, and with one poly contact the generator shifts
+# the diffusion 0.135 um off the origin
 set gap 0.6
 set x 2.0
-set groups {}
-foreach {name table} [list switches $switches discriminator $discriminator] {
+foreach section {switches discriminator} {
     set start $x
-    foreach {label kind w l drain gate source} $table {
+    foreach {label kind w l drain gate source} [set $section] {
         set half [expr {$l / 2.0 + 0.37}]
         set space [expr {$w < 0.5 ? 1.5 : $gap}]
         set x [expr {$x + $half + $space - $gap}]
@@ -142,11 +156,13 @@ foreach {name table} [list switches $switches discriminator $discriminator] {
             set centre [expr {$y + $shift}]
             set poly [expr {$centre - $w / 2.0 - 0.3}]
             set reach 0.5
+            set toward up
         } else {
             set y [expr {$ypmos + $w / 2.0 + $shift}]
             set centre [expr {$y - $shift}]
             set poly [expr {$centre + $w / 2.0 + 0.3}]
             set reach -0.5
+            set toward down
         }
         place $made($key) $x $y
         if {$w < 0.5} {
@@ -158,13 +174,18 @@ foreach {name table} [list switches $switches discriminator $discriminator] {
         foreach contact [list [expr {$x - $side}] [expr {$x + $side}]] {
             rect metal1 [expr {$contact - 0.1}] $centre [expr {$contact + 0.1}] [expr {$centre + $reach}]
         }
-        lappend pins($drain) [list [expr {$x - $side}] $centre $kind]
-        lappend pins($gate) [list $x $poly $kind]
-        lappend pins($source) [list [expr {$x + $side}] $centre $kind]
+        rect metal2 [expr {$x - 0.115}] [expr {$poly - 0.2}] [expr {$x + 0.115}] [expr {$poly + 0.2}]
+        rect metal2 [expr {$x - 0.115}] $poly [expr {$x + 0.115}] [expr {$poly - 0.9 * $reach}]
+        square via2 $x $poly 0.1
+        rect metal3 [expr {$x - 0.15}] [expr {$poly - 0.25}] [expr {$x + 0.15}] [expr {$poly + 0.25}]
+        square via3 $x $poly 0.1
+        lappend pins($drain) [list [expr {$x - $side}] $centre $toward metal2]
+        lappend pins($gate) [list $x $poly $toward metal4]
+        lappend pins($source) [list [expr {$x + $side}] $centre $toward metal2]
         set end [expr {$x + $half}]
         set x [expr {$end + $space}]
     }
-    set span($name) [list $start $end]
+    set span($section) [list $start $end]
 }
 set xend [expr {$x + 1.4}]
 
@@ -174,14 +195,14 @@ rect hvptap 0 $ytap $xend [expr {$ytap + 0.5}]
 rect hvptapc 0.2 [expr {$ytap + 0.17}] [expr {$xend - 0.2}] [expr {$ytap + 0.33}]
 rect metal1 0.1 [expr {$ytap + 0.1}] [expr {$xend - 0.1}] [expr {$ytap + 0.4}]
 square via1 0.6 [expr {$ytap + 0.25}] 0.1
-lappend pins(VSS) [list 0.6 [expr {$ytap + 0.25}] n]
+lappend pins(VSS) [list 0.6 [expr {$ytap + 0.25}] up metal2]
 
 set ytie [expr {$ypmos + 4.0 + 0.3 + 1.2}]
 rect hvntap 0 $ytie $xend [expr {$ytie + 0.5}]
 rect hvntapc 0.2 [expr {$ytie + 0.17}] [expr {$xend - 0.2}] [expr {$ytie + 0.33}]
 rect metal1 0.1 [expr {$ytie + 0.1}] [expr {$xend - 0.1}] [expr {$ytie + 0.4}]
 square via1 1.2 [expr {$ytie + 0.25}] 0.1
-lappend pins(VDDA) [list 1.2 [expr {$ytie + 0.25}] p]
+lappend pins(VDDA) [list 1.2 [expr {$ytie + 0.25}] down metal2]
 rect nwell -1.0 [expr {$ypmos - 1.0}] [expr {$xend + 1.0}] [expr {$ytie + 1.5}]
 
 # capacitor array over the switches: dummies left, right and above C1a and C1b
@@ -207,10 +228,10 @@ foreach {column sign top bottom} {1 -1 a1a b1a 2 1 a1b b1b} {
     rect metal5 [expr {$xtop - 1.0}] [expr {$yedge - 2.6}] [expr {$xtop + 1.0}] [expr {$yedge - 0.6}]
     square via5 $xtop [expr {$yedge - 1.3}] 0.31
     square via4 $xtop [expr {$yedge - 2.3}] 0.1
-    lappend pins($top) [list $xtop [expr {$yedge - 2.3}] c]
+    lappend pins($top) [list $xtop [expr {$yedge - 2.3}] down metal4]
     rect metal5 [expr {$xbottom - 0.5}] [expr {$yedge - 2.6}] [expr {$xbottom + 0.5}] $yedge
     square via4 $xbottom [expr {$yedge - 2.3}] 0.1
-    lappend pins($bottom) [list $xbottom [expr {$yedge - 2.3}] c]
+    lappend pins($bottom) [list $xbottom [expr {$yedge - 2.3}] down metal4]
 }
 
 # dummies: plates tied to each other and to VSS
@@ -227,25 +248,36 @@ foreach column {0 3} {
 }
 rect metal5 [expr {$xcap(0) - 0.5}] [expr {$yedge - 2.6}] [expr {$xcap(0) + 0.5}] $yedge
 square via4 $xcap(0) [expr {$yedge - 2.3}] 0.1
-lappend pins(VSS) [list $xcap(0) [expr {$yedge - 2.3}] c]
+lappend pins(VSS) [list $xcap(0) [expr {$yedge - 2.3}] down metal4]
 
-# channel: a Metal3 track per net, Metal2 risers from the rows, Metal4 drops from the capacitors
-foreach net $nets {
+# channel: a Metal3 track per net, risers on Metal2 and Metal4
+foreach net [array names pins] {
     set ty $track($net)
     set xs {}
     foreach pin $pins($net) {
-        lassign $pin px py kind
+        lassign $pin px py toward layer
         lappend xs $px
-        switch $kind {
-            n {rect metal2 [expr {$px - 0.1}] [expr {$py - 0.15}] [expr {$px + 0.1}] [expr {$ty + 0.15}]}
-            p {rect metal2 [expr {$px - 0.1}] [expr {$ty - 0.15}] [expr {$px + 0.1}] [expr {$py + 0.15}]}
-            c {rect metal4 [expr {$px - 0.1}] [expr {$ty - 0.15}] [expr {$px + 0.1}] [expr {$py + 0.15}]}
+        if {$toward eq "up"} {
+            rect $layer [expr {$px - 0.1}] [expr {$py - 0.15}] [expr {$px + 0.1}] [expr {$ty + 0.15}]
+        } else {
+            rect $layer [expr {$px - 0.1}] [expr {$ty - 0.15}] [expr {$px + 0.1}] [expr {$py + 0.15}]
         }
-        square [expr {$kind eq "c" ? "via3" : "via2"}] $px $ty 0.1
+        square [expr {$layer eq "metal2" ? "via2" : "via3"}] $px $ty 0.1
     }
     set xs [lsort -real $xs]
-    rect metal3 [expr {[lindex $xs 0] - 0.15}] [expr {$ty - 0.1}] [expr {[lindex $xs end] + 0.15}] [expr {$ty + 0.1}]
-    set xlabel($net) [lindex $xs 0]
+    set from [expr {[lindex $xs 0] - 0.15}]
+    set to [expr {[lindex $xs end] + 0.15}]
+    if {![info exists taken($ty)]} {
+        set taken($ty) {}
+    }
+    foreach {other left right} $taken($ty) {
+        if {$from < $right + 0.3 && $to > $left - 0.3} {
+            error "tracks of $net and $other overlap"
+        }
+    }
+    lappend taken($ty) $net $from $to
+    rect metal3 $from [expr {$ty - 0.1}] $to [expr {$ty + 0.1}]
+    set xlabel($net) [expr {$from + 0.02}]
 }
 
 # Magic's hierarchical thick-oxide output disagrees between the devices and the top cell,
