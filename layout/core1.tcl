@@ -22,8 +22,8 @@ proc place {cell x y} {
 }
 
 # devices in x order: label, kind, w, l, drain, gate, source
-# switch devices are mirrored about the gap between C1a and C1b
-set switches {
+# C1b's switches mirror C1a's about the gap between the two capacitors
+set devices(c1a) {
     pb1.nd  n 1   0.45 b1a  P1AB b1a
     pb1.n   n 2   0.45 b1a  P1A  VREFH
     pb1.pd  p 2   0.4  b1a  P1A  b1a
@@ -34,6 +34,8 @@ set switches {
     sb1.nd  n 1   0.45 OUT  S1AB OUT
     pa1     n 0.3 0.45 a1a  P1A  VREFL
     sa1     n 0.3 0.45 S    S1A  a1a
+}
+set devices(c1b) {
     sa2     n 0.3 0.45 S    S1B  a1b
     pa2     n 0.3 0.45 a1b  P1B  VREFL
     sb2.nd  n 1   0.45 OUT  S1BB OUT
@@ -48,7 +50,7 @@ set switches {
 
 # discriminator, drawn from its xschem netlist with IN on OUT and IBIAS on IDISC
 # M1, M2, MT3: split into equal fingers, input pair as ABBA
-set discriminator {
+set devices(front) {
     MB0   p 2   2    IDISC IDISC VDDA
     MB1   p 2   2    NB   IDISC VDDA
     MB2   n 2   2    NB   NB    VSS
@@ -62,6 +64,8 @@ set discriminator {
     MPXD  p 1   0.4  INM  RB    VREFH
     MNR   n 0.5 0.45 RB   R     VSS
     MPR   p 1   0.4  RB   R     VDDA
+}
+set devices(first) {
     MT1   n 4   2    CS1  NB    VSS
     MH1   n 2   2    HS   NB    VSS
     MKD1  n 0.5 4    D1   NB    VSS
@@ -73,6 +77,8 @@ set discriminator {
     M1.b  n 2   0.5  D1   INP   CS1
     MP2   p 0.5 0.5  D2   D2    VDDA
     MKD2  n 0.5 4    D2   NB    VSS
+}
+set devices(second) {
     MT2   n 4   2    CS2  NB    VSS
     M3    n 1   0.5  E1   D1    CS2
     M4    n 1   0.5  E2   D2    CS2
@@ -80,6 +86,8 @@ set discriminator {
     MP4   p 0.5 0.5  E2   E2    VDDA
     MKE1  n 0.5 4    E1   NB    VSS
     MKE2  n 0.5 4    E2   NB    VSS
+}
+set devices(back) {
     MT3.a n 5   2    CS3  NB    VSS
     MT3.b n 5   2    CS3  NB    VSS
     M5    n 0.6 0.5  X    E1    CS3
@@ -94,27 +102,27 @@ set discriminator {
     MI3   n 1   0.45 EV   XB    VSS
     MI4   p 2   0.4  EV   XB    VDDA
 }
+set sections {c1a c1b front first second back}
 
-# channel tracks, bottom to top, one list for each section; a net that both sections use
-# keeps its place, so its track runs straight through; the discriminator's last stages
-# sit between tracks whose nets end before them
-set order(switches) {
-    VSS S a1a a1b P1A P1B S1A S1B VREFL b1a b1b OUT VREFH
-    - - - - - - S1AB S1BB P1AB P1BB VDDA
-}
-set order(discriminator) {
-    VSS NB D1 CS1 D2 CS2 E1 HS VREFL E2 CS3 OUT VREFH
-    Y INP G2 R X INM XB RB EV IDISC VDDA
-}
+# channel tracks, bottom to top, one list for each section; a net that several sections use
+# keeps its place, so its track runs straight through, and a track is reused where its nets'
+# spans do not meet; each high-impedance node of the discriminator has a free track on
+# either side, because coupling to the next track is most of its wiring capacitance
+set order(c1a)    {VSS S  a1a P1A S1A VREFL b1a OUT VREFH -   -   -   -   -   -   S1AB P1AB VDDA}
+set order(c1b)    {VSS S  a1b P1B S1B VREFL b1b OUT VREFH -   -   -   -   -   -   S1BB P1BB VDDA}
+set order(front)  {VSS NB RB  R   IDISC VREFL - OUT VREFH -   INP -   -   INM -   -    -    VDDA}
+set order(first)  {VSS NB CS1 -   D1  -     D2  -   HS  -   INP -   -   INM -   -    EV   VDDA}
+set order(second) {VSS NB CS2 -   D1  -     D2  -   E1  -   E2  -   -   -   -   -    EV   VDDA}
+set order(back)   {VSS NB CS3 -   Y   -     XB  -   E1  -   E2  -   G2  -   X   -    EV   VDDA}
 set pitch 0.5
-set tracks [llength $order(switches)]
+set tracks [llength $order(c1a)]
 
 # rows: NMOS diffusion tops at ynmos, PMOS diffusion bottoms at ypmos
 set ynmos 0
 set shift 0.135
 set channel [expr {$ynmos + 1.2}]
 set ypmos [expr {$channel + $pitch * ($tracks - 1) + 1.2}]
-foreach section {switches discriminator} {
+foreach section $sections {
     set index 0
     foreach net $order($section) {
         set y [expr {$channel + $pitch * $index}]
@@ -135,9 +143,9 @@ foreach section {switches discriminator} {
 # the diffusion 0.135 um off the origin
 set gap 0.6
 set x 2.0
-foreach section {switches discriminator} {
+foreach section $sections {
     set start $x
-    foreach {label kind w l drain gate source} [set $section] {
+    foreach {label kind w l drain gate source} $devices($section) {
         set half [expr {$l / 2.0 + 0.37}]
         set space [expr {$w < 0.5 ? 1.5 : $gap}]
         set x [expr {$x + $half + $space - $gap}]
@@ -210,7 +218,7 @@ set cap [magic::gencell_makecell sg13g2::cap_cmim w 8.11 l 8.11]
 set plate 4.655
 set inner 3.855
 set cpitch 10.4
-set xmid [expr {([lindex $span(switches) 0] + [lindex $span(switches) 1]) / 2.0}]
+set xmid [expr {([lindex $span(c1a) 0] + [lindex $span(c1b) 1]) / 2.0}]
 set yedge [expr {$ytie + 0.5 + 4.0}]
 set ylow [expr {$yedge + $plate}]
 set yhigh [expr {$ylow + $cpitch}]
