@@ -90,12 +90,12 @@ set devices(second) {
 set devices(back) {
     MT3.a n 5   2    CS3  NB    VSS
     MT3.b n 5   2    CS3  NB    VSS
-    M5    n 0.6 0.5  X    E1    CS3
+    MKG2  n 0.5 4    G2   NB    VSS
     M6    n 0.6 0.5  G2   E2    CS3
     MP9   p 0.5 0.5  G2   G2    VDDA
     MP10  p 0.5 0.5  X    G2    VDDA
+    M5    n 0.6 0.5  X    E1    CS3
     MQ    p 2   0.4  Y    X     VDDA
-    MKG2  n 0.5 4    G2   NB    VSS
     MS    n 2   2    Y    NB    VSS
     MI1   n 0.5 0.45 XB   Y     VSS
     MI2   p 0.5 0.4  XB   Y     VDDA
@@ -184,11 +184,17 @@ foreach section $sections {
         }
         rect metal2 [expr {$x - 0.115}] [expr {$poly - 0.2}] [expr {$x + 0.115}] [expr {$poly + 0.2}]
         rect metal2 [expr {$x - 0.115}] $poly [expr {$x + 0.115}] [expr {$poly - 0.9 * $reach}]
-        square via2 $x $poly 0.1
-        rect metal3 [expr {$x - 0.15}] [expr {$poly - 0.25}] [expr {$x + 0.15}] [expr {$poly + 0.25}]
-        square via3 $x $poly 0.1
+        if {$gate eq $drain} {
+            # diode: gate to drain on Metal1, no riser of its own
+            rect metal1 [expr {$x - $side - 0.1}] [expr {$poly - 0.105}] $x [expr {$poly + 0.105}]
+            rect metal1 [expr {$x - $side - 0.1}] $centre [expr {$x - $side + 0.1}] $poly
+        } else {
+            square via2 $x $poly 0.1
+            rect metal3 [expr {$x - 0.15}] [expr {$poly - 0.25}] [expr {$x + 0.15}] [expr {$poly + 0.25}]
+            square via3 $x $poly 0.1
+            lappend pins($gate) [list $x $poly $toward metal4]
+        }
         lappend pins($drain) [list [expr {$x - $side}] $centre $toward metal2]
-        lappend pins($gate) [list $x $poly $toward metal4]
         lappend pins($source) [list [expr {$x + $side}] $centre $toward metal2]
         set end [expr {$x + $half}]
         set x [expr {$end + $space}]
