@@ -24,10 +24,4 @@ xpb1 b1a VREFH P1A P1AB VDDA VSS tg
 xpb2 b1b VREFH P1B P1BB VDDA VSS tg
 
 xdisc VDDA VSS OUT VREFL VREFH R EV IDISC disc
-
-* wire load estimates
-cw1 a1a VSS 2f
-cw2 a1b VSS 2f
-cw3 b1a VSS 3f
-cw4 b1b VSS 3f
 .ends core1
