@@ -33,7 +33,9 @@ The runs below are ``signoff sim`` dev runs at tt on the first cut (plain common
      - switched up; first range-2 event 22.3 us after the release; rate in range 2 within 0.13% of 0.9 uA; largest gap 1.01 periods
      - 141
    * - ``autorange_step``
-     - failed: up at 40.5 us and down at 217.5 us as expected, but only one event came in range 1 at 30 nA before the input rose again, so no rate could be read there
+     - failed: up at 40.5 us and down at 217.5 us as expected, but no event came in range 1 at 30 nA before the input rose again, so no rate could be read there
      - 359
 
 In the step run IIN stood near 1.28 V in range 2 (0.28 V above VREFL), so closing T1 at the down-switch put the sensor's surplus charge on C1 and the converter stalled in range 1 until the input rose. The regulated common gate is meant to remove this failure. The runs have not been made on the repaired converter yet.
+
+The same run shows a second fault, in the controller. The last range-2 event came at 216.78 us, at about the clock on which the 625-clock count since the event before it ran out. The down rule fired, and that event left on EVT at 217.5 us with RANGE already low, so a host would count 10 pC of input as 100 fC. RANGE must name the range in which each reported event was integrated, also when an event and the down rule meet in one clock. This is open, and the controller bench does not yet hold that case.
