@@ -15,7 +15,9 @@ vrst rst_n 0 pwl(0 {vddd} 3u {vddd} 3.001u 0 20u 0 20.001u {vddd})
 vwindow window 0 pwl(0 0 26u 0 26.001u 1 45u 1 45.001u 0 180u 0 180.001u 1 200u 1 200.001u 0
 + 218u 0 218.001u 1 226u 1 226.001u 0 232u 0 232.001u 1 236u 1 236.001u 0)
 
-.option method=gear reltol=1e-4
+* a charge tolerance of 1 fC makes the step control resolve each trip of the discriminator;
+* with the default the time step collapsed at a trip (note Time step collapse at ss_cold)
+.option method=gear reltol=1e-4 chgtol=1e-15
 .control
 set num_threads=1
 save v(xdut.ev) v(iin) v(vrefl) v(xdut.t23) v(window) v(rst_n) v(xdut.xflag) v(xdut.cgin) v(xdut.xcg.gate)

@@ -20,10 +20,11 @@ vrst rst_n 0 pwl(0 {vddd} 3u {vddd} 3.001u 0 20u 0 20.001u {vddd}
 + 662u {vddd} 662.001u 0 663u 0 663.001u {vddd} 703u {vddd} 703.001u 0 704u 0 704.001u {vddd}
 + 718u {vddd} 718.001u 0 719u 0 719.001u {vddd})
 
-* the 1 nA and 3 nA points are read from a ramp of 200 mV (20 fC at 1 nA); the default
-* current and charge tolerances gave every point within 0.005 points of a run with
-* abstol=1e-15 and chgtol=1e-17 at tt (note CI budget), at 40% of the cost
-.option method=gear reltol=1e-4
+* the 1 nA and 3 nA points are read from a ramp of 200 mV (20 fC at 1 nA), which the default
+* current tolerance resolves (note CI budget); a charge tolerance of 1 fC makes the step control
+* resolve each trip of the discriminator, where the default let the time step collapse
+* (note Time step collapse at ss_cold)
+.option method=gear reltol=1e-4 chgtol=1e-15
 .control
 set num_threads=1
 save v(xdut.ev) v(xdut.out) v(rst_n) v(xdut.xflag)
