@@ -104,12 +104,15 @@ set devices(back) {
 }
 set sections {c1a c1b front first second back}
 
+# drains on the right in these sections, so that C1b's switches mirror C1a's terminal by terminal
+set mirrored {c1b}
+
 # channel tracks, bottom to top, one list for each section; a net that several sections use
 # keeps its place, so its track runs straight through, and a track is reused where its nets'
 # spans do not meet; each high-impedance node of the discriminator has a free track on
 # either side, because coupling to the next track is most of its wiring capacitance
-set order(c1a)    {VSS S  a1a P1A S1A VREFL b1a OUT VREFH -   -   -   -   -   -   S1AB P1AB VDDA}
-set order(c1b)    {VSS S  a1b P1B S1B VREFL b1b OUT VREFH -   -   -   -   -   -   S1BB P1BB VDDA}
+set order(c1a)    {VSS S  a1a P1A -   VREFL b1a OUT VREFH S1A -   -   -   -   -   S1AB P1AB VDDA}
+set order(c1b)    {VSS S  a1b P1B -   VREFL b1b OUT VREFH S1B -   -   -   -   -   S1BB P1BB VDDA}
 set order(front)  {VSS NB RB  R   IDISC VREFL - OUT VREFH -   INP -   -   INM -   -    -    VDDA}
 set order(first)  {VSS NB CS1 -   D1  -     D2  -   HS  -   INP -   -   INM -   -    EV   VDDA}
 set order(second) {VSS NB CS2 -   D1  -     D2  -   E1  -   E2  -   -   -   -   -    EV   VDDA}
@@ -179,6 +182,7 @@ foreach section $sections {
             rect hvpsd [expr {$x - $half}] [expr {$ynmos + 0.6}] [expr {$x + $half}] [expr {$ynmos + 1.1}]
         }
         set side [expr {$l / 2.0 + 0.22}]
+        set drainside [expr {[lsearch $mirrored $section] < 0 ? -$side : $side}]
         foreach contact [list [expr {$x - $side}] [expr {$x + $side}]] {
             rect metal1 [expr {$contact - 0.1}] $centre [expr {$contact + 0.1}] [expr {$centre + $reach}]
         }
@@ -186,16 +190,18 @@ foreach section $sections {
         rect metal2 [expr {$x - 0.115}] $poly [expr {$x + 0.115}] [expr {$poly - 0.9 * $reach}]
         if {$gate eq $drain} {
             # diode: gate to drain on Metal1, no riser of its own
-            rect metal1 [expr {$x - $side - 0.1}] [expr {$poly - 0.105}] $x [expr {$poly + 0.105}]
-            rect metal1 [expr {$x - $side - 0.1}] $centre [expr {$x - $side + 0.1}] $poly
+            set tie [expr {$x + $drainside}]
+            rect metal1 [expr {min($tie, $x) - 0.1}] [expr {$poly - 0.105}] [expr {max($tie, $x)}] [expr {$poly + 0.105}]
+            rect metal1 [expr {$tie - 0.1}] $centre [expr {$tie + 0.1}] $poly
         } else {
             square via2 $x $poly 0.1
             rect metal3 [expr {$x - 0.15}] [expr {$poly - 0.25}] [expr {$x + 0.15}] [expr {$poly + 0.25}]
             square via3 $x $poly 0.1
             lappend pins($gate) [list $x $poly $toward metal4]
         }
-        lappend pins($drain) [list [expr {$x - $side}] $centre $toward metal2]
-        lappend pins($source) [list [expr {$x + $side}] $centre $toward metal2]
+        lappend pins($drain) [list [expr {$x + $drainside}] $centre $toward metal2]
+        lappend pins($source) [list [expr {$x - $drainside}] $centre $toward metal2]
+        set xdevice($label) $x
         set end [expr {$x + $half}]
         set x [expr {$end + $space}]
     }
@@ -235,14 +241,17 @@ foreach column {0 1 2 3} {
 }
 
 # C1a and C1b: top plate down on TopMetal1, bottom plate down on Metal5
-foreach {column sign top bottom} {1 -1 a1a b1a 2 1 a1b b1b} {
-    set xtop [expr {$xcap($column) + $sign * 2.0}]
-    set xbottom [expr {$xcap($column) - $sign * 2.0}]
-    rect metal6 [expr {$xtop - 1.0}] [expr {$yedge - 2.6}] [expr {$xtop + 1.0}] $ylow
-    rect metal5 [expr {$xtop - 1.0}] [expr {$yedge - 2.6}] [expr {$xtop + 1.0}] [expr {$yedge - 0.6}]
-    square via5 $xtop [expr {$yedge - 1.3}] 0.31
-    square via4 $xtop [expr {$yedge - 2.3}] 0.1
-    lappend pins($top) [list $xtop [expr {$yedge - 2.3}] down metal4]
+# the top plate drops between its own precharge and swap switches, where no other gate
+# rises beside it; a complement gate next to it couples its whole swing into the plate
+# after the swap has opened, and that charge is lost at the precharge
+foreach {column sign top bottom swap precharge} {1 -1 a1a b1a sa1 pa1 2 1 a1b b1b sa2 pa2} {
+    set xtop [expr {($xdevice($swap) + $xdevice($precharge)) / 2.0}]
+    set xbottom [expr {$xcap($column) + $sign * 2.0}]
+    rect metal6 [expr {$xtop - 1.0}] [expr {$yedge - 3.6}] [expr {$xtop + 1.0}] $ylow
+    rect metal5 [expr {$xtop - 1.0}] [expr {$yedge - 3.6}] [expr {$xtop + 1.0}] [expr {$yedge - 1.6}]
+    square via5 $xtop [expr {$yedge - 2.3}] 0.31
+    square via4 $xtop [expr {$yedge - 3.3}] 0.1
+    lappend pins($top) [list $xtop [expr {$yedge - 3.3}] down metal4]
     rect metal5 [expr {$xbottom - 0.5}] [expr {$yedge - 2.6}] [expr {$xbottom + 0.5}] $yedge
     square via4 $xbottom [expr {$yedge - 2.3}] 0.1
     lappend pins($bottom) [list $xbottom [expr {$yedge - 2.3}] down metal4]
