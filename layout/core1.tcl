@@ -319,6 +319,12 @@ foreach net $ports {
     incr number
 }
 
+# plate nets named, not ports
+foreach net {a1a a1b b1a b1b} {
+    box values [um $xlabel($net)] [um [expr {$track($net) - 0.1}]] [um $xlabel($net)] [um [expr {$track($net) + 0.1}]]
+    label $net FreeSans 0.2 0 0 0 c metal3
+}
+
 select top cell
 file mkdir build/layout
 gds write build/layout/core1.gds
