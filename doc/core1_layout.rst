@@ -1,7 +1,7 @@
 core1 layout
 ============
 
-core1 holds the range-1 feedback pair C1a and C1b, their swap and precharge switches and the discriminator. It is drawn by ``layout/core1.tcl``, a Magic script that places the kit's device generators (sg13_hv_nmos, sg13_hv_pmos, cap_cmim) and paints the wiring between them. ``make layout`` writes ``build/layout/core1.gds`` and the LVS schematic ``build/layout/core1.spice``, which is the xschem netlists of sw, tg and disc followed by ``spice/core1.spice``. The discriminator was drawn from xschem/disc.sch as of commit 2c595ea.
+core1 holds the range-1 feedback pair C1a and C1b, their swap and precharge switches and the discriminator. It is drawn by ``layout/core1.tcl``, a Magic script that places the kit's device generators (sg13_hv_nmos, sg13_hv_pmos, cap_cmim) and paints the wiring between them. ``make layout`` writes ``build/layout/core1.gds``, the LVS schematic ``build/layout/core1.spice``, which is the xschem netlists of sw, tg and disc followed by ``spice/core1.spice``, and the extracted netlist ``build/layout/core1_pex.spice`` described below. The discriminator was drawn from xschem/disc.sch as of commit 2c595ea.
 
 .. image:: core1_layout.png
 
@@ -12,16 +12,21 @@ The transistors stand in two rows, NMOS below and PMOS above, with a routing cha
 
 The devices are placed left to right in six sections: the switches of C1a, the switches of C1b, and the discriminator's bias and input exchange, preamplifier, gain stage and output stage. Each section has its own track order. A net used by several sections keeps its track through all of them, and a track is reused by other nets where their spans do not meet. Each high-impedance node of the discriminator (D1, D2, E1, E2, X, G2, Y, XB) has a free track on either side, and the diode-connected loads tie gate to drain on Metal1.
 
-The capacitor array sits over the switch sections. Its lower row is a dummy, C1a, C1b and a dummy, and its upper row is four dummies, on a 10.4 um pitch. The top plate of each active capacitor leaves downwards on TopMetal1 and the bottom plate on Metal5, and both drop to their tracks on Metal4. The dummies' plates are tied to each other and to VSS, so LVS drops them.
+The capacitor array sits over the switch sections. Its lower row is a dummy, C1a, C1b and a dummy, and its upper row is four dummies, on a 10.4 um pitch. The top plate of each active capacitor leaves downwards on TopMetal1 to a Metal5 pad 1.6 um below the bottom plate, and the bottom plate leaves on Metal5. Both drop to their tracks on Metal4. The top plate drops between its own precharge and swap switches, where no other gate rises beside it. The dummies' plates are tied to each other and to VSS, so LVS drops them.
 
 The GDS is written flat. Magic's hierarchical output of the thick-oxide layer disagreed between the device cells and the top cell.
 
 Matching
 --------
 
-C1b's switches mirror C1a's about the gap between the two capacitors, so each capacitor sees the same devices, tracks and dummies. The shared S node sits at the mirror axis between the two S-side swap switches. The input pair M1 and M2 is split into two 2 um fingers each and placed as M1, M2, M2, M1, and the 10 um tail of the third stage (MT3) into two fingers.
+C1b's switches mirror C1a's about the gap between the two capacitors, terminal by terminal (their drains are drawn on the right), so each capacitor sees the same devices, tracks and dummies. The shared S node sits at the mirror axis between the two S-side swap switches. The input pair M1 and M2 is split into two 2 um fingers each and placed as M1, M2, M2, M1, and the 10 um tail of the third stage (MT3) into two fingers.
 
-The nets of the S-side switches (S, a1a, a1b, P1A, P1B, S1A, S1B) take the lowest tracks, next to the NMOS row, which keeps their risers short. S couples 0.04 fF to S1A and 0.03 fF to S1B.
+S, the plate nets a1a and a1b and the precharge gates P1A and P1B take the lowest tracks, next to the NMOS row, which keeps their risers short. The swap gates S1A and S1B run on the tenth track, so each top plate couples about equally to its swap gate (0.19 fF) and its precharge gate (0.17 fF), and 0.02 fF to the complement of its swap gate. Gate charge left on a plate while it floats changes the charge of every range-1 event (see the note Range-1 charge with the extracted core). S couples 0.04 fF to S1A and to S1B.
+
+Extraction
+----------
+
+The configurations simulate the project's own extraction of the GDS, named by the ``extracted`` key of the core1 cell. ``layout/extract.tcl`` runs Magic on the flat GDS for capacitance only, as signoff does, and extracts a lone cap_cmim of the size of C1. ``layout/pex.py`` then removes, between the plates of each active C1, exactly the capacitance that Magic reports for the lone cell (0.775 fF at 8.11 um). That is the fringe from the cell's own TopMetal1 to the ring of its Metal5 plate, inside the kit's cell, and the kit's model already holds it in its perimeter term (40 aF/um, the process specification's measured MIM perimeter capacitance). Every other extracted capacitor is kept, including 0.25 fF between the plates of each C1 from the routing outside the cell, and every MOS carries ``pre_layout=0``. signoff checks this netlist against the schematic in its LVS step.
 
 Results
 -------
@@ -36,9 +41,9 @@ From ``signoff run signoff/core1.toml`` (corners tt, ss_hot and ff_hot, verdict 
    * - DRC (kit's KLayout deck)
      - no violation
    * - LVS (Magic and netgen)
-     - 63 devices and 17 ports match
+     - 63 devices and 17 ports match, for Magic's extraction and for the project's netlist
    * - Extraction (capacitance only)
-     - 222.7 fF of wiring capacitance
+     - 219.5 fF of wiring capacitance in the project's netlist (221.0 fF as Magic reports it)
    * - Area
      - 7522 um2
    * - core1_disc_delay at ss_hot (extracted core)
@@ -48,7 +53,7 @@ From ``signoff run signoff/core1.toml`` (corners tt, ss_hot and ff_hot, verdict 
 
 The delay row uses ``bench/core1.sp``: 1 V/us ramps on OUT through 5 kOhm in both ranges, C1a on OUT and integrating, C1b precharging, with the switch enables held and the bias cell, drv and the EV level shifter as the real loads.
 
-Extracted wiring capacitance on the main nets (Magic, sum of ground and coupling capacitance):
+Extracted wiring capacitance on the main nets (project's netlist, sum of ground and coupling capacitance):
 
 .. list-table::
    :header-rows: 1
@@ -56,21 +61,40 @@ Extracted wiring capacitance on the main nets (Magic, sum of ground and coupling
    * - Net
      - fF
    * - S
-     - 1.6
+     - 1.9
    * - a1a, a1b
-     - 6.3, 5.9
+     - 4.8, 4.8
    * - b1a, b1b
-     - 14.5, 16.8
+     - 12.8, 15.2
    * - OUT
-     - 27.7
+     - 28.7
    * - D1, D2
      - 7.9, 6.2
    * - X, G2
      - 2.7, 3.9
 
-Of the 1.13 fF between the plates of each active capacitor, 0.78 fF is what Magic reports for a lone cap_cmim of the same size, the fringe from TopMetal1 to the Metal5 plate. The kit's model has a perimeter term of its own, so the extracted C1 may read up to 0.8% high.
-
 Whole converter
 ---------------
 
-With the layout key in the converter's configuration, every transistor bench simulates this extraction and the wire-load estimates of core1 are gone from ``spice/core1.spice``. The conv bench at tt then stopped with "Timestep too small" at 51.07 us, which the note Time step stop with the extracted core describes with a trial run.
+With the layout key in the converter's configuration, every transistor bench simulates this extraction and the wire-load estimates of core1 are gone from ``spice/core1.spice``. The conv bench at tt stops with "Timestep too small" at 30.33 us under ``signoff sim`` (note Time step stop with the extracted core). A copy of its run deck with ``chgtol=1e-16``, in plain ngspice, ends and gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Extracted core
+     - Schematic
+   * - q1_err_pct
+     - -0.29
+     - -0.18
+   * - q2_err_pct
+     - -0.28
+     - -0.40
+   * - q1_worst_pct
+     - 0.29
+     - 0.18
+   * - CPU seconds
+     - 210
+     - 101
+
+The schematic column is ``signoff sim --schematic`` at tt without ``chgtol``. The note Range-1 charge with the extracted core explains how the extracted figure came down from +3.22%.

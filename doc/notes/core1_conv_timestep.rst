@@ -4,14 +4,67 @@ Time step stop with the extracted core
 Failure
 -------
 
-With core1 simulated from its extraction, ``signoff sim signoff/orcif.toml conv --corner tt -j 1`` stopped with "Timestep too small ... cause unrecorded" at 51.07 us, in range 1, after 51 CPU seconds, so function_tt, function_corners and range1_charge gave no value at tt. The same command with ``--schematic`` (core1 without its wire-load estimates) ran to its end with q1_err_pct -0.20, q2_err_pct -0.22 and q1_worst_pct 0.20.
+With core1 simulated from its extraction, ``signoff sim signoff/orcif.toml conv --corner tt -j 1`` stops with "Timestep too small" in range 1, a few hundred nanoseconds before an event, so function_tt, function_corners and range1_charge get no value at tt. The first layout stopped at 51.07 us and, after the main branch moved on, at 30.49 us. The present layout stops at 30.33 us after 28 CPU seconds. The same command with ``--schematic`` runs to its end (101 CPU seconds).
+
+The stop is of the kind described in the note Time step collapse at ss_cold: a Newton failure on a step that holds a whole switching edge of the discriminator's output stage, followed by retries that cannot succeed.
 
 Cause
 -----
 
-Not found. The stop is of the kind described in the note Time step collapse at ss_cold, which depends on the trajectory and comes where an event is due. The extracted netlist has no floating node and no node with a single device terminal, and the dummy capacitors sit between VSS and VSS.
+The trigger is the third stage's output transistor MQ (2 um / 0.4 um PMOS, gate X, drain Y) as the kit's model gives it for a laid-out device. Every device of an extracted netlist carries ``pre_layout=0``, which takes out the model's estimate of the gate overlap and fringe that a full extraction would add. For MQ that lowers the gate-to-drain capacitance from 0.34 fF to 0.11 fF and the gate-to-source capacitance by the same amount (tt, X at 2.6 V, Y at 1.5 V, kit model, operating point). With less Miller capacitance from Y back to X, Y rises faster than the step control follows while it is held down only by the 1 uA of MS.
 
-Trial
------
+The wiring of the layout is not the trigger. Every run below is plain ngspice on a copy of the conv run deck of a ``signoff sim`` dev run, cut after the range-1 segment (55 us, three events), with the default ``chgtol``. Each case ran at 10 nA and, where marked, also at 9.9 nA and 10.1 nA, since a small change of the path can move or remove a stop of this kind.
 
-A copy of the signoff run deck with ``chgtol=1e-16`` added to its options, run in plain ngspice, reached its end at tt in 218 CPU seconds. The conv post-processing on its output gave q1_err_pct 3.22 and q2_err_pct -0.13 (extracted core). A range-1 event then carries 3.2% more than 100 fC, outside the 1% of the range1_charge row, against -0.20% on the schematic. Part of that is the 1.13 fF that the extraction puts between the plates of C1a and C1b, the rest is not yet broken down. The bench itself was not changed.
+.. list-table::
+   :header-rows: 1
+
+   * - Core
+     - Result
+   * - schematic
+     - ends at all three currents
+   * - schematic, MQ with ``pre_layout=0``
+     - stops at all three currents (30.15 to 30.35 us)
+   * - schematic, every discriminator device with ``pre_layout=0``
+     - stops at 30.23 us
+   * - schematic, MQ and MS with ``pre_layout=0``
+     - stops at 30.25 us
+   * - schematic, with ``pre_layout=0`` on MS alone, on the output inverters MI1 to MI4, on the rest of the third stage (MT3, MKG2, M5, M6, MP9, MP10), or on every device before the third stage
+     - ends, in each of the four cases
+   * - extracted (present layout)
+     - stops at all three currents (30.23 to 40.51 us)
+   * - extracted, MQ with ``pre_layout=1``
+     - ends at all three currents
+   * - extracted, 0.24 fF added from X to Y and from X to VDDA
+     - stops at all three currents (30.32 to 50.58 us)
+   * - extracted (earlier layout), every wiring capacitor of the discriminator's internal nodes removed
+     - stops at 30.37 us
+   * - extracted (earlier layout), the couplings of EV to the discriminator's internal nodes removed
+     - stops at 40.46 us
+
+Removing the discriminator's wiring does not help, and giving MQ its pre-layout capacitance back removes the stop. Adding the same amount as fixed wiring capacitance only moves the stop to a later event.
+
+Layout
+------
+
+A layout fix would have to put the missing Miller capacitance back between X and Y, and the discriminator has no delay to spare for it. The core1 delay bench at ss_hot on the extracted core (plain ngspice on the ``signoff run`` deck) gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - delay_ns at ss_hot
+   * - none
+     - 9.83
+   * - 0.3 fF more from X to Y
+     - 10.42
+   * - MQ with ``pre_layout=1``
+     - 10.64
+   * - EV's 10.3 fF to VDDA removed
+     - 9.77
+
+Both ways of restoring the Miller capacitance fail core1_disc_delay (10 ns), and the largest wiring load that could be taken off the output (EV to VDDA) buys back only 0.06 ns. The layout is therefore left as it is for this fault.
+
+Status
+------
+
+Open. A copy of the signoff sim run deck with ``chgtol=1e-16`` runs the whole conv bench on the extracted core to its end (see the note Range-1 charge with the extracted core for its figures and CPU time). Without a solver option, the remaining remedy is in the discriminator: more current in its third stage, so that MQ can carry more Miller capacitance, or a larger MQ, within the delay row.
