@@ -40,8 +40,8 @@ build/layout/core1.spice: spice/core1.spice build/xschem/sw.spice build/xschem/t
 	@mkdir -p build/layout
 	{ echo '* core1 with its leaves, for LVS'; cat $(filter build/xschem/%,$^); grep -v '^cw' spice/core1.spice; } > $@
 
-# Magic's extraction, less the plate-to-plate fringe inside each cap_cmim's own cell, which the
-# kit's model already holds as its perimeter term; the signoff configurations simulate this netlist
+# Magic's extraction less the plate-to-plate fringe inside each cap_cmim's own cell, which the kit's
+# model already holds as its perimeter term. The signoff configurations simulate this netlist.
 build/layout/core1_pex.spice: build/layout/core1.gds build/layout/core1.spice layout/extract.tcl layout/pex.py
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/extract.tcl < /dev/null > build/layout/extract.log 2>&1
 	@grep -q '^extraction written' build/layout/extract.log || { tail -5 build/layout/extract.log; exit 1; }

@@ -111,6 +111,8 @@ set mirrored {c1b}
 # keeps its place, so its track runs straight through, and a track is reused where its nets'
 # spans do not meet; each high-impedance node of the discriminator has a free track on
 # either side, because coupling to the next track is most of its wiring capacitance
+# S1A and S1B keep clear of the plate tracks, which leaves each plate coupled about equally
+# to its swap and precharge gates
 set order(c1a)    {VSS S  a1a P1A -   VREFL b1a OUT VREFH S1A -   -   -   -   -   S1AB P1AB VDDA}
 set order(c1b)    {VSS S  a1b P1B -   VREFL b1b OUT VREFH S1B -   -   -   -   -   S1BB P1BB VDDA}
 set order(front)  {VSS NB RB  R   IDISC VREFL - OUT VREFH -   INP -   -   INM -   -    -    VDDA}
@@ -241,9 +243,9 @@ foreach column {0 1 2 3} {
 }
 
 # C1a and C1b: top plate down on TopMetal1, bottom plate down on Metal5
-# the top plate drops between its own precharge and swap switches, where no other gate
-# rises beside it; a complement gate next to it couples its whole swing into the plate
-# after the swap has opened, and that charge is lost at the precharge
+# The top plate drops between its own precharge and swap switches, where no other gate rises
+# beside it. A complement gate next to it would put its whole swing onto the plate after the
+# swap has opened, and that charge is lost at the precharge.
 foreach {column sign top bottom swap precharge} {1 -1 a1a b1a sa1 pa1 2 1 a1b b1b sa2 pa2} {
     set xtop [expr {($xdevice($swap) + $xdevice($precharge)) / 2.0}]
     set xbottom [expr {$xcap($column) + $sign * 2.0}]
