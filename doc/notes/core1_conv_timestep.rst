@@ -36,12 +36,14 @@ The wiring of the layout is not the trigger. Every run below is plain ngspice on
      - ends at all three currents
    * - extracted, 0.24 fF added from X to Y and from X to VDDA
      - stops at all three currents (30.32 to 50.58 us)
+   * - extracted, 0.5 fF added from X to Y
+     - stops at 10 nA and 9.9 nA (30.34 and 40.52 us), ends at 10.1 nA
    * - extracted (earlier layout), every wiring capacitor of the discriminator's internal nodes removed
      - stops at 30.37 us
    * - extracted (earlier layout), the couplings of EV to the discriminator's internal nodes removed
      - stops at 40.46 us
 
-Removing the discriminator's wiring does not help, and giving MQ its pre-layout capacitance back removes the stop. Adding the same amount as fixed wiring capacitance only moves the stop to a later event.
+Removing the discriminator's wiring does not help, and giving MQ its pre-layout capacitance back removes the stop. Fixed capacitance between X and Y, even twice the amount that the model takes out, only moves the stop or removes it at one current of three, so the bias-dependent overlap capacitance of the device, not a plain Miller capacitor, is what the step control needs.
 
 Layout
 ------
