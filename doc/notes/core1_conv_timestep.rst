@@ -11,7 +11,7 @@ The stop is of the kind described in the note Time step collapse at ss_cold: a N
 Cause
 -----
 
-The trigger is the third stage's output transistor MQ (2 um / 0.4 um PMOS, gate X, drain Y) as the kit's model gives it for a laid-out device. Every device of an extracted netlist carries ``pre_layout=0``, which takes out the model's estimate of the gate overlap and fringe that a full extraction would add. For MQ that lowers the gate-to-drain capacitance from 0.34 fF to 0.11 fF and the gate-to-source capacitance by the same amount (tt, X at 2.6 V, Y at 1.5 V, kit model, operating point). With less Miller capacitance from Y back to X, Y rises faster than the step control follows while it is held down only by the 1 uA of MS.
+The trigger is the third stage's output transistor MQ (2 um / 0.4 um PMOS, gate X, drain Y) as the kit's model gives it for a laid-out device. Every device of an extracted netlist carries ``pre_layout=0``, which takes out the model's estimate of the gate overlap and fringe that a full extraction would add. For MQ that lowers the gate-to-drain capacitance from 0.34 fF to 0.11 fF and the gate-to-source capacitance by the same amount (tt, X at 2.6 V, Y at 1.5 V, kit model, operating point). The likely mechanism is that with less Miller capacitance from Y back to X, Y rises faster than the step control follows while it is held down only by the 1 uA of MS.
 
 The wiring of the layout is not the trigger. Every run below is plain ngspice on a copy of the conv run deck of a ``signoff sim`` dev run, cut after the range-1 segment (55 us, three events), with the default ``chgtol``. Each case ran at 10 nA and, where marked, also at 9.9 nA and 10.1 nA, since a small change of the path can move or remove a stop of this kind.
 
@@ -43,7 +43,7 @@ The wiring of the layout is not the trigger. Every run below is plain ngspice on
    * - extracted (earlier layout), the couplings of EV to the discriminator's internal nodes removed
      - stops at 40.46 us
 
-Removing the discriminator's wiring does not help, and giving MQ its pre-layout capacitance back removes the stop. Fixed capacitance between X and Y, even twice the amount that the model takes out, only moves the stop or removes it at one current of three, so the bias-dependent overlap capacitance of the device, not a plain Miller capacitor, is what the step control needs.
+Removing the discriminator's wiring does not help, and giving MQ its pre-layout capacitance back removes the stop. Fixed capacitance between X and Y, even twice the amount that the model takes out, only moves the stop or removes it at one current of three, which suggests that the bias-dependent overlap charge of the device, not a plain Miller capacitor, is what keeps the step control on the edge.
 
 Layout
 ------
