@@ -15,7 +15,7 @@ The larger is coupling from the switch gates onto the S plates a1a and a1b. A ga
 
 In the first layout the top plate of each C1 dropped on Metal4 0.9 um beside the Metal4 gate riser of the swap's dummy NMOS (S1AB, S1BB) for 6.5 um, and the precharge gate track ran beside the plate track. Magic gave each plate 0.52 fF to its complement swap gate, 0.40 fF to its precharge gate and 0.27 to 0.30 fF to its swap gate.
 
-The second is the capacitance between the plates of each C1, 1.13 fF in the first extraction. Of that, 0.78 fF is what Magic reports for a lone cap_cmim of the same size: the fringe from the cell's own TopMetal1 to the ring of its Metal5 plate beyond the MIM, inside the outline of the kit's cell. The kit's model already holds this. Its perimeter term (40 aF/um, the process specification's measured MIM perimeter capacitance) is the capacitance between the terminals of the drawn structure per unit perimeter, so Magic counts the fringe a second time. The remaining 0.35 fF came from the routing outside the cell.
+The second is the capacitance between the plates of each C1, 1.13 fF in the first extraction. Of that, 0.78 fF is what Magic reports for a lone cap_cmim of the same size: the fringe from the cell's own TopMetal1 to the ring of its Metal5 plate beyond the MIM, inside the outline of the kit's cell. The kit's model already holds this. Its perimeter term (40 aF/um, the process specification's measured MIM perimeter capacitance) is the capacitance between the terminals of the drawn structure per unit perimeter, so Magic counts the fringe a second time. The process specification does not show its test structures, so this rests on their top plates being connected as in the kit's cell. The remaining 0.35 fF came from the routing outside the cell.
 
 The charge was broken down by removing groups of extracted capacitors from the core and rerunning (plain ngspice, a copy of the conv run deck cut after the range-1 segment, ``chgtol=1e-16``, tt, mean of the two measured range-1 periods, first layout):
 
@@ -46,7 +46,7 @@ In the layout:
 
 - The top plate of each C1 drops between its own precharge and swap switches, where no other gate rises beside it.
 - C1b's switches mirror C1a's terminal by terminal (drains on the right), so both plates see the same wiring.
-- The swap gate tracks S1A and S1B moved from the fourth to the tenth track, two tracks from the plate track, so the swap and precharge gates couple alike to the plates.
+- The swap gate tracks S1A and S1B moved from the fifth to the tenth track, seven tracks above the plate track, so the swap and precharge gates couple about equally to the plates.
 - The top plate's landing pad on Metal5 sits 1.6 um from the bottom plate's edge instead of 0.6 um.
 
 In the extraction, ``make layout`` now runs Magic itself (``layout/extract.tcl``, capacitance only, flat) and ``layout/pex.py`` removes from each active C1 exactly the plate-to-plate capacitance that Magic reports for a lone cap_cmim of the same size (0.775 fF for 8.11 um). The rest of the plate-to-plate capacitance (0.25 fF from the routing) and every other extracted capacitor stay. Both signoff configurations simulate this netlist through their ``extracted`` key, and ``signoff run signoff/core1.toml`` checks it against the schematic.
