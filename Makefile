@@ -25,7 +25,7 @@ build/rtl/ctrl.vvp: $(RTL) spice/ctrl_cosim.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -s ctrl_cosim -o $@ $(RTL) spice/ctrl_cosim.sv
 
-layout: build/layout/core1.gds build/layout/core1.spice build/layout/core1_pex.spice
+layout: build/layout/core1.gds build/layout/core1.spice
 
 # Magic reads a script error as the end of its input, so the log must reach the script's last line
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
@@ -39,13 +39,6 @@ build/layout/core1.gds: layout/core1.tcl
 build/layout/core1.spice: spice/core1.spice build/xschem/sw.spice build/xschem/tg.spice build/xschem/disc.spice
 	@mkdir -p build/layout
 	{ echo '* core1 with its leaves, for LVS'; cat $(filter build/xschem/%,$^); grep -v '^cw' spice/core1.spice; } > $@
-
-# Magic's extraction less the plate-to-plate fringe inside each cap_cmim's own cell, which the kit's
-# model already holds as its perimeter term. The signoff configurations simulate this netlist.
-build/layout/core1_pex.spice: build/layout/core1.gds build/layout/core1.spice layout/extract.tcl layout/pex.py
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/extract.tcl < /dev/null > build/layout/extract.log 2>&1
-	@grep -q '^extraction written' build/layout/extract.log || { tail -5 build/layout/extract.log; exit 1; }
-	$(PYTHON) layout/pex.py build/layout/core1_raw.spice build/layout/cmim_raw.spice build/layout/core1.spice $@
 
 sim: all
 	signoff sim signoff/orcif.toml conv --corner tt

@@ -1,7 +1,7 @@
 core1 layout
 ============
 
-core1 holds the range-1 feedback pair C1a and C1b, their swap and precharge switches and the discriminator. It is drawn by ``layout/core1.tcl``, a Magic script that places the kit's device generators (sg13_hv_nmos, sg13_hv_pmos, cap_cmim) and paints the wiring between them. ``make layout`` writes ``build/layout/core1.gds``, the LVS schematic ``build/layout/core1.spice``, which is the xschem netlists of sw, tg and disc followed by ``spice/core1.spice``, and the extracted netlist ``build/layout/core1_pex.spice`` described below. The discriminator was drawn from xschem/disc.sch as of commit 2c595ea.
+core1 holds the range-1 feedback pair C1a and C1b, their swap and precharge switches and the discriminator. It is drawn by ``layout/core1.tcl``, a Magic script that places the kit's device generators (sg13_hv_nmos, sg13_hv_pmos, cap_cmim) and paints the wiring between them. ``make layout`` writes ``build/layout/core1.gds`` and the LVS schematic ``build/layout/core1.spice``, which is the xschem netlists of sw, tg and disc followed by ``spice/core1.spice``. The discriminator was drawn from xschem/disc.sch as of commit 2c595ea.
 
 .. image:: core1_layout.png
 
@@ -26,7 +26,7 @@ S, the plate nets a1a and a1b and the precharge gates P1A and P1B take the lowes
 Extraction
 ----------
 
-The configurations simulate the project's own extraction of the GDS, named by the ``extracted`` key of the core1 cell. ``layout/extract.tcl`` runs Magic on the flat GDS for capacitance only, as signoff does, and extracts a lone cap_cmim of the size of C1. ``layout/pex.py`` then removes, between the plates of each active C1, exactly the capacitance that Magic reports for the lone cell (0.775 fF at 8.11 um). That is the fringe from the cell's own TopMetal1 to the ring of its Metal5 plate, inside the kit's cell, and the kit's model already holds it in its perimeter term (40 aF/um, the process specification's measured MIM perimeter capacitance). Every other extracted capacitor is kept, including 0.25 fF between the plates of each C1 from the routing outside the cell, and every MOS carries ``pre_layout=0``. signoff checks this netlist against the schematic in its LVS step.
+The configurations simulate signoff's own capacitance-only extraction of the GDS (Magic, flat), with ``pre_layout=0`` on every MOS. Between the plates of each active C1 it reports 1.02 fF, of which 0.775 fF is what Magic reports for a lone cap_cmim of the same size, the fringe from the cell's TopMetal1 to the ring of its Metal5 plate. The kit's model holds a perimeter term of its own (40 aF/um), so that part is probably counted twice and C1 may read up to 0.8% high in the whole-converter benches. The extraction is simulated as it is, which errs toward a larger range-1 event.
 
 Results
 -------
@@ -41,9 +41,9 @@ From ``signoff run signoff/core1.toml`` (corners tt, ss_hot and ff_hot, verdict 
    * - DRC (kit's KLayout deck)
      - no violation
    * - LVS (Magic and netgen)
-     - 63 devices and 17 ports match, for Magic's extraction and for the project's netlist
+     - 63 devices and 17 ports match
    * - Extraction (capacitance only)
-     - 219.5 fF of wiring capacitance in the project's netlist (221.0 fF as Magic reports it)
+     - 221.0 fF of wiring capacitance
    * - Area
      - 7522 um2
    * - core1_disc_delay at ss_hot (extracted core)
@@ -53,7 +53,7 @@ From ``signoff run signoff/core1.toml`` (corners tt, ss_hot and ff_hot, verdict 
 
 The delay row uses ``bench/core1.sp``: 1 V/us ramps on OUT through 5 kOhm in both ranges, C1a on OUT and integrating, C1b precharging, with the switch enables held and the bias cell, drv and the EV level shifter as the real loads.
 
-Extracted wiring capacitance on the main nets (project's netlist, sum of ground and coupling capacitance):
+Extracted wiring capacitance on the main nets (Magic, sum of ground and coupling capacitance):
 
 .. list-table::
    :header-rows: 1

@@ -49,7 +49,7 @@ In the layout:
 - The swap gate tracks S1A and S1B moved from the fifth to the tenth track, seven tracks above the plate track, so the swap and precharge gates couple about equally to the plates.
 - The top plate's landing pad on Metal5 sits 1.6 um from the bottom plate's edge instead of 0.6 um.
 
-In the extraction, ``make layout`` now runs Magic itself (``layout/extract.tcl``, capacitance only, flat) and ``layout/pex.py`` removes from each active C1 exactly the plate-to-plate capacitance that Magic reports for a lone cap_cmim of the same size (0.775 fF for 8.11 um). The rest of the plate-to-plate capacitance (0.25 fF from the routing) and every other extracted capacitor stay. Both signoff configurations simulate this netlist through their ``extracted`` key, and ``signoff run signoff/core1.toml`` checks it against the schematic.
+The extraction is not changed. Of the plate-to-plate capacitance of each C1, 0.775 fF is the fringe inside the kit's own cell, which the model's perimeter term probably holds already, so the figures below err toward a larger range-1 event by up to 0.8%.
 
 Extracted couplings of a1a (a1b is the same within 0.01 fF), in fF:
 
@@ -71,9 +71,6 @@ Extracted couplings of a1a (a1b is the same within 0.01 fF), in fF:
    * - b1a, as Magic reports it
      - 1.13
      - 1.03
-   * - b1a, simulated
-     - 1.13
-     - 0.25
    * - OUT
      - 0.11
      - 0.11
@@ -81,6 +78,6 @@ Extracted couplings of a1a (a1b is the same within 0.01 fF), in fF:
 Results
 -------
 
-Range-1 charge error on the same cut deck as the breakdown: +3.17% in the first layout, +0.81% with the plates dropped between their own switches and C1b mirrored, +0.53% with the swap gate tracks moved and the pads lowered (Magic's plate-to-plate capacitance in full), and -0.24% with the project's extraction.
+Range-1 charge error on the same cut deck as the breakdown: +3.17% in the first layout, +0.81% with the plates dropped between their own switches and C1b mirrored, +0.53% with the swap gate tracks moved and the pads lowered (Magic's plate-to-plate capacitance in full). A trial netlist without the 0.775 fF of each cell's own fringe read -0.24%; it is not used.
 
-The whole conv bench at tt on the extracted core, plain ngspice on the run deck of a ``signoff sim`` dev run with ``chgtol=1e-16`` added, ran to its end (110 us) and gave q1_err_pct -0.29, q2_err_pct -0.28 and q1_worst_pct 0.29 in 210 CPU seconds. The same bench on the schematic under ``signoff sim --schematic`` gave -0.18, -0.40 and 0.18 in 101 CPU seconds. Under ``signoff sim`` without ``chgtol`` the extracted run still stops at 30.33 us, which the note Time step stop with the extracted core describes.
+The whole conv bench at tt on the extracted core with the fringe removed (trial netlist) and ``chgtol=1e-16``, plain ngspice, ran to its end (110 us) and gave q1_err_pct -0.29, q2_err_pct -0.28 and q1_worst_pct 0.29 in 210 CPU seconds. The same bench on the schematic under ``signoff sim --schematic`` gave -0.18, -0.40 and 0.18 in 101 CPU seconds. The signoff figures of the extraction as it is come from the whole-converter runs with ``chgtol=1e-15`` and are kept in the README.

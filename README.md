@@ -57,7 +57,7 @@ CPU time of one ngspice run in that CI run (single-threaded, on this machine): c
 | lsup, lsdn | xschem | `xschem/lsup.sch`, `xschem/lsdn.sch` |
 | por (power-on hold, described in `doc/power_on_hold.rst`) | xschem | `xschem/por.sch` |
 | core1, pair2, steer, orcif | SPICE | `spice/*.spice` |
-| core1 layout | Magic Tcl | `layout/core1.tcl` and its extraction `layout/extract.tcl` with `layout/pex.py`, described in `doc/core1_layout.rst`, judged by `signoff/core1.toml` |
+| core1 layout | Magic Tcl | `layout/core1.tcl`, described in `doc/core1_layout.rst`, judged by `signoff/core1.toml` |
 | ctrl | SystemVerilog | `rtl/ctrl.sv`, described in `doc/controller.rst` |
 
 The controller runs inside the transistor benches as ngspice d_cosim under Icarus (`spice/ctrl_cosim.spice`), with bridges only at the VDDD boundary. Everything on VDDA is transistors.
@@ -68,7 +68,7 @@ The project needs these tools on the PATH: xschem, ngspice 45 (with its XSPICE c
 
 | Command | What it does |
 |---|---|
-| `make layout` | draws core1 in Magic (`build/layout/core1.gds`), writes the schematic that LVS compares with it and extracts the netlist that the benches simulate (`build/layout/core1_pex.spice`) |
+| `make layout` | draws core1 in Magic (`build/layout/core1.gds`), writes the schematic that LVS compares with it |
 | `make sim` | netlists the schematics, builds the controller and runs the whole converter at tt (conv bench), printing its charge per event in both ranges |
 | `make test` | the tests of the measurement code and the controller's Icarus benches (pytest) |
 | `make signoff` | `signoff run signoff/orcif.toml`, every bench at every corner |
