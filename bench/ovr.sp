@@ -12,9 +12,9 @@ vfrange frange 0 {vddd}
 * the first reset lasts 17 us so that the bias has started before anything is measured
 vrst rst_n 0 pwl(0 {vddd} 3u {vddd} 3.001u 0 20u 0 20.001u {vddd})
 
-* a charge tolerance of 0.1 fC keeps Newton out of the output chain's trips at ss_cold, where the
-* default let the time step collapse (note Time step collapse at ss_cold)
-.option method=gear reltol=1e-4 chgtol=1e-16
+* a charge tolerance of 1 fC makes the step control resolve each trip of the discriminator;
+* with the default the time step collapsed at a trip (note Time step collapse at ss_cold)
+.option method=gear reltol=1e-4 chgtol=1e-15
 .control
 set num_threads=1
 save v(xdut.ev) v(ovr) v(rst_n) v(xdut.xflag)

@@ -2,7 +2,8 @@ ratio: range-1 gain at 10 nA over range-2 gain at 1 uA, both from event periods
 .include $ROOT/bench/fixture.spice
 
 * one segment per range, each opened by a reset pulse; current and range change inside the pulse.
-* range 1 runs 45 us, since under mismatch its first event can come 18 us after the release
+* range 1 runs 45 us, since under mismatch its first event can come 18 us after the release;
+* range 2 runs 35 us, three events with the first about 11 us after the release
 isen vrefl iin pwl(0 10n 65.2u 10n 65.21u 1u)
 
 * controls at VDDD levels, 1 ns edges, clock stopped, range forced
@@ -20,7 +21,7 @@ vrst rst_n 0 pwl(0 {vddd} 3u {vddd} 3.001u 0 20u 0 20.001u {vddd}
 set num_threads=1
 save v(xdut.ev) v(rst_n) v(xdut.xflag)
 * maximum step 200 ns, chosen against a run of this deck at 20 ns (note CI budget)
-tran 10n 113u 0 200n uic
+tran 10n 101u 0 200n uic
 set wr_singlescale
 set wr_vecnames
 wrdata ratio.dat v(xdut.ev) v(rst_n) v(xdut.xflag)

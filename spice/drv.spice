@@ -52,17 +52,17 @@ xreq1 R S1AB S1BB req1 VDDA VSS nand3 wn=3u wp=2u
 xreq2 rb S2AB S2BB req2 VDDA VSS nand3 wn=3u wp=2u
 
 * swap enables
-* 2u/4u: drives two tg (NMOS 2u and dummy PMOS 2u each) and the inverter
+* 2u/4u: drives a sw (0.3u), a tg (NMOS 2u, dummy PMOS 2u) and the inverter
 xs1a reqb req2 brka S1A VDDA VSS nor3 wn=2u wp=4u
-* 1u/4u: drives two tg (PMOS 4u and dummy NMOS 1u each) and two req gates
+* 1u/4u: drives a tg (PMOS 4u, dummy NMOS 1u) and two req gates
 xs1ab S1A S1AB VDDA VSS inv wn=1u wp=4u
 * as s1a
 xs1b reqa req2 brkb S1B VDDA VSS nor3 wn=2u wp=4u
 * as s1ab
 xs1bb S1B S1BB VDDA VSS inv wn=1u wp=4u
-* 4u/8u: drives two tgw NMOS gates (12u each) and the inverter, twice the C1 driver
+* 4u/8u: twice the C1 driver; drives ten sw (0.3u), ten tg (NMOS 2u, dummy PMOS 2u) and the inverter
 xs2a reqb req1 brka S2A VDDA VSS nor3 wn=4u wp=8u
-* 4u/16u: drives two tgw PMOS gates (32u each) and two req gates
+* 4u/16u: drives ten tg (PMOS 4u, dummy NMOS 1u) and two req gates
 xs2ab S2A S2AB VDDA VSS inv wn=4u wp=16u
 * as s2a
 xs2b reqa req1 brkb S2B VDDA VSS nor3 wn=4u wp=8u
@@ -70,17 +70,17 @@ xs2b reqa req1 brkb S2B VDDA VSS nor3 wn=4u wp=8u
 xs2bb S2B S2BB VDDA VSS inv wn=4u wp=16u
 
 * precharge enables, all closed in hold
-* 3u/2u: three-high pull-down, drives two tg (NMOS 2u and dummy PMOS 2u each)
+* 3u/2u: three-high pull-down, drives a sw (0.3u) and a tg (NMOS 2u, dummy PMOS 2u)
 xp1a reqa req1 holdn P1A VDDA VSS nand3 wn=3u wp=2u
-* 1u/4u: drives two tg (PMOS 4u and dummy NMOS 1u each)
+* 1u/4u: drives a tg (PMOS 4u, dummy NMOS 1u)
 xp1ab P1A P1AB VDDA VSS inv wn=1u wp=4u
 * as p1a
 xp1b reqb req1 holdn P1B VDDA VSS nand3 wn=3u wp=2u
 * as p1ab
 xp1bb P1B P1BB VDDA VSS inv wn=1u wp=4u
-* 8u/4u: three-high pull-down for two tgw NMOS gates
+* 8u/4u: three-high pull-down for ten sw (0.3u) and ten tg (NMOS 2u, dummy PMOS 2u)
 xp2a reqa req2 holdn P2A VDDA VSS nand3 wn=8u wp=4u
-* 4u/16u: drives two tgw PMOS gates
+* 4u/16u: drives ten tg (PMOS 4u, dummy NMOS 1u)
 xp2ab P2A P2AB VDDA VSS inv wn=4u wp=16u
 * as p2a
 xp2b reqb req2 holdn P2B VDDA VSS nand3 wn=8u wp=4u
@@ -88,13 +88,13 @@ xp2b reqb req2 holdn P2B VDDA VSS nand3 wn=8u wp=4u
 xp2bb P2B P2BB VDDA VSS inv wn=4u wp=16u
 
 * steering: T1 in range 1, T23 in range 2, PK in reset
-* 2u/6u: drives three tg gates of T1 and its hold; changes only at a range change or reset
+* 2u/6u: drives the two sw of T1; changes only at a range change or reset
 xt1 req2 RST PK T1 VDDA VSS nor3 wn=2u wp=6u
-* 1u/4u: the complements of the same three tg gates
+* 1u/4u: drives the hold of T1
 xt1b T1 T1B VDDA VSS inv wn=1u wp=4u
-* 2u/6u: drives four tg gates of T2, T3 and their holds
+* 2u/6u: drives the two 20u sw of T2, the sw of T3 and the range-2 tail switch of cg
 xt23 req1 RST PK T23 VDDA VSS nor3 wn=2u wp=6u
-* 1u/4u: the complements of the same four tg gates
+* 1u/4u: drives the holds of T2 and T3, the T2 dummies and the replica and wake switches of cg
 xt23b T23 T23B VDDA VSS inv wn=1u wp=4u
 * 1.5u/2u: three-high pull-down; drives the park switch's PMOS side and the PK inverter
 xpkb RST T1B T23B PKB VDDA VSS nand3 wn=1.5u wp=2u

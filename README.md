@@ -49,7 +49,7 @@ CPU time of one ngspice run in that CI run (single-threaded, on this machine): c
 | bias | xschem | `xschem/bias.sch` |
 | ota | xschem | `xschem/ota.sch` |
 | disc | xschem | `xschem/disc.sch` |
-| tg, tgw | xschem | `xschem/tg.sch`, `xschem/tgw.sch` |
+| tg, sw | xschem | `xschem/tg.sch`, `xschem/sw.sch` |
 | mirror | xschem | `xschem/mirror.sch` |
 | cg (regulated common gate, described in `doc/cg.rst`) | xschem | `xschem/cg.sch` |
 | drv | SPICE | `spice/drv.spice` |
