@@ -25,6 +25,8 @@ module ctrl #(
   localparam int PERIOD_BITS = 5;
   localparam int PERIOD_MAX = (1 << PERIOD_BITS) - 1;
   localparam int IDLE_BITS = 10;
+  localparam int TAG_BITS = 2;
+  localparam int TAG_DEPTH = 1 << TAG_BITS;
 
   function automatic logic [COUNT_BITS-1:0] to_gray(input logic [COUNT_BITS-1:0] value);
     return value ^ (value >> 1);
@@ -40,7 +42,10 @@ module ctrl #(
 
   // event domain
 
-  logic [COUNT_BITS-1:0] event_gray;
+  logic [COUNT_BITS-1:0] event_gray, event_count;
+  logic [TAG_DEPTH-1:0] event_ranges;
+
+  assign event_count = from_gray(event_gray);
 
   always_ff @(posedge ev or negedge rst_n)
     if (!rst_n) ph <= 1'b0;
@@ -48,7 +53,13 @@ module ctrl #(
 
   always_ff @(posedge ev or negedge rst_n)
     if (!rst_n) event_gray <= '0;
-    else event_gray <= to_gray(from_gray(event_gray) + 1'b1);
+    else event_gray <= to_gray(event_count + 1'b1);
+
+  // RSEL is written on the event edge beside the count, as in an asynchronous FIFO, and read only
+  // once the count has crossed, so a capture that went metastable has had a clock to settle
+  always_ff @(posedge ev or negedge rst_n)
+    if (!rst_n) event_ranges <= '0;
+    else event_ranges[event_count[TAG_BITS-1:0]] <= rsel;
 
   // pins without a clock
 
@@ -69,7 +80,7 @@ module ctrl #(
   assign clk_rst_n = reset_pipe[1];
 
   logic [COUNT_BITS-1:0] gray_meta, gray_sync;
-  logic [1:0] ev_pipe, force_pipe, frange_pipe, range_pipe;
+  logic [1:0] ev_pipe, force_pipe, frange_pipe;
 
   always_ff @(posedge clk or negedge clk_rst_n)
     if (!clk_rst_n) begin
@@ -78,14 +89,12 @@ module ctrl #(
       ev_pipe <= '0;
       force_pipe <= '0;
       frange_pipe <= '0;
-      range_pipe <= '0;
     end else begin
       gray_meta <= event_gray;
       gray_sync <= gray_meta;
       ev_pipe <= {ev_pipe[0], ev};
       force_pipe <= {force_pipe[0], force_range};
       frange_pipe <= {frange_pipe[0], frange};
-      range_pipe <= {range_pipe[0], range_q};
     end
 
   logic ev_level, forced, frange_level;
@@ -96,18 +105,19 @@ module ctrl #(
 
   // new events and the range they were integrated in
 
-  logic [COUNT_BITS-1:0] seen_count, new_events;
+  logic [COUNT_BITS-1:0] synced_count, seen_count, new_events, last_event;
   logic batch, integration_range;
 
-  assign new_events = from_gray(gray_sync) - seen_count;
+  assign synced_count = from_gray(gray_sync);
+  assign new_events = synced_count - seen_count;
   assign batch = new_events != '0;
+  assign last_event = synced_count - 1'b1;
 
-  // the synchronisers delay every event by two clocks, so the range is taken from the same two clocks back
-  assign integration_range = forced ? frange_level : range_pipe[1];
+  assign integration_range = event_ranges[last_event[TAG_BITS-1:0]];
 
   always_ff @(posedge clk or negedge clk_rst_n)
     if (!clk_rst_n) seen_count <= '0;
-    else seen_count <= from_gray(gray_sync);
+    else seen_count <= synced_count;
 
   // overrange detector
 
@@ -234,16 +244,29 @@ module ctrl #(
   logic [QUEUE_DEPTH:0] merged;
   logic [QUEUE_BITS:0] queue_count;
   logic [QUEUE_BITS+1:0] merged_count, accepted, room;
+  logic [TAG_BITS-1:0] tag_base, tag_index;
+  logic [TAG_DEPTH-1:0] new_ranges;
 
   assign room = QUEUE_DEPTH + 1 - queue_count;
   assign accepted = new_events > room ? room : new_events;
   assign merged_count = queue_count + accepted;
 
+  // tags in queue order, so that the new event in slot i finds its own at i modulo TAG_DEPTH
+  // more than TAG_DEPTH events in the synchronisers at once (far above the up threshold) overwrite
+  // tags before they are read, which matters only when FRANGE changes among them
+  assign tag_base = seen_count[TAG_BITS-1:0] - queue_count[TAG_BITS-1:0];
+
+  always_comb
+    for (int k = 0; k < TAG_DEPTH; k++) begin
+      tag_index = tag_base + TAG_BITS'(k);
+      new_ranges[k] = event_ranges[tag_index];
+    end
+
   // the head leaves on evt in the clock it is merged, so QUEUE_DEPTH events wait behind it
   always_comb
     for (int i = 0; i <= QUEUE_DEPTH; i++)
       if (i < queue_count) merged[i] = queue[i];
-      else if (i < merged_count) merged[i] = integration_range;
+      else if (i < merged_count) merged[i] = new_ranges[i % TAG_DEPTH];
       else merged[i] = 1'b0;
 
   always_ff @(posedge clk or negedge clk_rst_n)

@@ -44,6 +44,7 @@ module ctrl_tb;
   // scoreboard: the range at each event against RANGE at each EVT
 
   bit expected[$];
+  bit reported_ranges[$];
   bit scoreboard_on = 1'b1;
   int sent, reported, range_errors, late_reports;
   realtime first_report, last_report;
@@ -61,6 +62,7 @@ module ctrl_tb;
       reported++;
       if (evt_range === 1'b0 && rsel === 1'b1) late_reports++;
       if (scoreboard_on) begin
+        reported_ranges.push_back(evt_range);
         if (expected.size() == 0) range_errors++;
         else if (expected.pop_front() !== evt_range) range_errors++;
       end
@@ -157,6 +159,7 @@ module ctrl_tb;
 
   task automatic clear_log();
     expected.delete();
+    reported_ranges.delete();
     sent = 0;
     reported = 0;
     range_errors = 0;
@@ -486,6 +489,142 @@ module ctrl_tb;
     end_sequence("clock restarted");
   endtask
 
+  // an event near the edge on which the range changes
+
+  task automatic expect_range(input string name, input string which, input int index, input bit range);
+    check($sformatf("%s: %s reported in range %0d", name, which, range + 1),
+          reported_ranges.size() > index && reported_ranges[index] === range);
+  endtask
+
+  task automatic down_race(input real offset);
+    string name;
+    realtime down_edge;
+    int probe;
+    name = $sformatf("down race, event %+.0f ns from the down edge", offset * T);
+    apply_reset();
+    enter_range2();
+    clocks(20);
+    to_mid_cycle();
+    pulse();
+    down_edge = $realtime - WIDTH + T / 2 + 627 * T;
+    #(down_edge + offset * T - $realtime);
+    probe = sent;
+    pulse();
+    clocks(10);
+    check($sformatf("%s: down on its edge", name),
+          rsel_falls == 1 && rsel_fall - down_edge < 1.0 && down_edge - rsel_fall < 1.0);
+    expect_range(name, "event", probe, offset < 0);
+    end_sequence(name);
+  endtask
+
+  task automatic up_race(input real offset);
+    string name;
+    realtime up_edge;
+    int probe;
+    name = $sformatf("up race, event %+.0f ns from the up edge", offset * T);
+    apply_reset();
+    to_mid_cycle();
+    pulse();
+    repeat (4) pulse_after(5 * T);
+    up_edge = $realtime - WIDTH + T / 2 + 2 * T;
+    #(up_edge + offset * T - $realtime);
+    probe = sent;
+    pulse();
+    clocks(10);
+    check($sformatf("%s: up on its edge", name),
+          rsel_rises == 1 && rsel_rise - up_edge < 1.0 && up_edge - rsel_rise < 1.0);
+    expect_range(name, "event", probe, offset > 0);
+    end_sequence(name);
+  endtask
+
+  // EV falls just in time for the overrange rule to switch up, and the next event follows
+  task automatic overrange_race(input real offset);
+    string name;
+    realtime up_edge;
+    int probe;
+    name = $sformatf("overrange race, event %+.0f ns from the up edge", offset * T);
+    apply_reset();
+    to_mid_cycle();
+    ev = 1'b1;
+    up_edge = $realtime + T / 2 + 5 * T;
+    #(4.1 * T);
+    ev = 1'b0;
+    #(up_edge + offset * T - $realtime);
+    probe = sent;
+    pulse();
+    clocks(10);
+    check($sformatf("%s: up on its edge", name),
+          rsel_rises == 1 && rsel_rise - up_edge < 1.0 && up_edge - rsel_rise < 1.0);
+    expect_range(name, "stuck event", 0, 1'b0);
+    expect_range(name, "next event", probe, offset > 0);
+    end_sequence(name);
+  endtask
+
+  task automatic frange_race(input bit range, input real offset);
+    string name;
+    int probe;
+    name = $sformatf("FRANGE race to range %0d, event %+.0f ns from the change", range + 1, offset * T);
+    apply_reset();
+    force_range = 1'b1;
+    frange = !range;
+    clocks(4);
+    to_mid_cycle();
+    fork
+      #(3 * T) frange = range;
+      begin
+        #(3 * T + offset * T - WIDTH);
+        probe = sent;
+        pulse();
+      end
+    join
+    clocks(10);
+    expect_range(name, "event", probe, offset > 0 ? range : !range);
+    end_sequence(name);
+    force_range = 1'b0;
+  endtask
+
+  task automatic frange_between_events(input bit range);
+    string name;
+    name = $sformatf("FRANGE change to range %0d between two events of one clock", range + 1);
+    apply_reset();
+    force_range = 1'b1;
+    frange = !range;
+    clocks(4);
+    to_mid_cycle();
+    pulse_after(0.3 * T);
+    #(0.2 * T);
+    frange = range;
+    pulse_after(0.2 * T);
+    clocks(10);
+    expect_range(name, "first event", 0, !range);
+    expect_range(name, "second event", 1, range);
+    end_sequence(name);
+    force_range = 1'b0;
+  endtask
+
+  task automatic force_race(input real offset);
+    string name;
+    int probe;
+    name = $sformatf("FORCE race to range 2, event %+.0f ns from FORCE", offset * T);
+    apply_reset();
+    frange = 1'b1;
+    clocks(4);
+    to_mid_cycle();
+    fork
+      #(3 * T) force_range = 1'b1;
+      begin
+        #(3 * T + offset * T - WIDTH);
+        probe = sent;
+        pulse();
+      end
+    join
+    clocks(10);
+    expect_range(name, "event", probe, offset > 0);
+    end_sequence(name);
+    force_range = 1'b0;
+    frange = 1'b0;
+  endtask
+
   task automatic queue_overflow();
     int earlier;
     apply_reset();
@@ -510,6 +649,10 @@ module ctrl_tb;
     force_range = 1'b0;
     clear_log();
   endtask
+
+  real rule_offsets[] = '{-2.4, -1.4, -0.4, -0.08, 0.08, 0.6, 1.6};
+  real overrange_offsets[] = '{-0.4, -0.08, 0.08, 0.6, 1.6};
+  real force_offsets[] = '{-2.24, -1.24, -0.24, 0.24, 1.24, 2.24};
 
   // a rule that never fires would leave a wait hanging
   initial begin
@@ -557,6 +700,18 @@ module ctrl_tb;
     force_clock_stopped();
 
     queue_overflow();
+
+    // offsets in clocks from the edge or change; an event 2.4 clocks ahead is taken in on the rule's own edge
+    foreach (rule_offsets[k]) down_race(rule_offsets[k]);
+    foreach (rule_offsets[k]) up_race(rule_offsets[k]);
+    foreach (overrange_offsets[k]) overrange_race(overrange_offsets[k]);
+    foreach (force_offsets[k]) begin
+      frange_race(1'b1, force_offsets[k]);
+      frange_race(1'b0, force_offsets[k]);
+      force_race(force_offsets[k]);
+    end
+    frange_between_events(1'b1);
+    frange_between_events(1'b0);
 
     check($sformatf("no unknown output after the first reset (%0d seen)", x_errors), x_errors == 0);
     $display("%0d passed, %0d failed", passed, failed);
