@@ -51,7 +51,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - After a fast step to 400 nA, range-1 events still in the synchroniser leave after RANGE has changed and are scaled by 100.
      - minor
      - RANGE names the range in which each reported event was integrated.
-     - ``tests/rtl/ctrl_tb.sv`` (step to 400 nA, each reported event checked against its range).
+     - ``tests/rtl/ctrl_tb.sv`` (step to 400 nA, and events around the edges of the down, up and overrange rules and changes of FORCE and FRANGE, each reported event checked against its range).
    * - R9
      - The claim that OUT does not jump at a range change is untrue.
      - minor

@@ -1,0 +1,24 @@
+Range reported with an event near a range change
+================================================
+
+Failure
+-------
+
+In the first-cut ``autorange_step`` run at tt (``signoff sim`` dev run, schematic) the input fell from 1 uA to 30 nA at 62 us. The last range-2 event before that came at 59.80 us, and 625 clocks after the edge that took it in, on the clock edge at 216.75 us, the down rule switched to range 1 (RSEL was not saved, and the edge follows from the count and from IIN). EV rose at 216.779 us and the event left on EVT at 217.50 us with RANGE low. It was read as a range-2 event reported as range 1.
+
+Cause
+-----
+
+The waveforms saved by that run (EV, EVT, RANGE and IIN) show that this event was integrated on C1 after the switch. IIN began to fall about 3 ns after the down edge, when T1 closed and the sensor, which the plain common gate had left 0.28 V above VREFL, began to empty onto S. EV rose 28.6 ns after the edge. The discriminator's delay is 5.01 ns at ss_hot (row disc_delay, schematic), so a crossing on C2 would have raised EV much earlier, and by then the C2 swap switches had opened. EV stayed high for 1.49 us and fell 15 ns after the edge at 218.25 us, the edge on which the overrange rule switches up after EV has been high on four edges. The next events came only after the input rose at 250 us, all in range 2, so the converter had waited in range 2 and not in range 1. RANGE = 0 was therefore right for that event. The charge on C2 at the switch left with the capacitor, as it does at every down-switch, and the surplus on the sensor is finding R28 of the design review.
+
+The controller did mis-report events in a case that the run never reached. The clock domain takes in an event two or three clocks after its EV edge, through the two flip-flops of the Gray count. Its range came from the range register delayed by the same two flip-flops, which is exact for a change made by a rule on a clock edge. While FORCE was high, however, it came from FRANGE sampled on the edge that took the event in. An event followed within the same clock by a change of FRANGE, or by FORCE rising with FRANGE different from the range held, was reported with the later range.
+
+Fix
+---
+
+The event domain now writes RSEL on each rising EV edge into a four-entry tag register, at the low two bits of the event count. The clock domain reads each new event's tag once the count has crossed, and each event enters the queue with its own tag. This is the write side of an asynchronous FIFO, so no new clock domain is added. The range-register synchroniser is gone, and FRANGE keeps its own synchroniser for the range register alone.
+
+Test
+----
+
+``tests/rtl/ctrl_tb.sv`` places one event at 2.4, 1.4 and 0.4 clocks and 20 ns before, and at 20 ns, 0.6 and 1.6 clocks after, the edge on which the down rule or the up rule switches. At 2.4 clocks before, the event is taken in on that edge. The sequences ``overrange race`` do the same after EV has been held high long enough for the overrange rule to switch up, ``FRANGE race`` and ``FORCE race`` place the event 60 ns, 1.24 and 2.24 clocks on either side of a change, and ``FRANGE change ... between two events of one clock`` puts a change between two events that are taken in together. Each case checks the range reported with every event against RSEL at its EV edge. On the former controller 10 of the 218 checks fail, all of them in the FORCE and FRANGE cases, while the down, up and overrange cases pass on both controllers.
