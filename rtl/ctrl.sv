@@ -244,7 +244,7 @@ module ctrl #(
   logic [QUEUE_DEPTH:0] merged;
   logic [QUEUE_BITS:0] queue_count;
   logic [QUEUE_BITS+1:0] merged_count, accepted, room;
-  logic [TAG_BITS-1:0] tag_base, tag_index;
+  logic [TAG_BITS-1:0] tag_base;
   logic [TAG_DEPTH-1:0] new_ranges;
 
   assign room = QUEUE_DEPTH + 1 - queue_count;
@@ -257,10 +257,8 @@ module ctrl #(
   assign tag_base = seen_count[TAG_BITS-1:0] - queue_count[TAG_BITS-1:0];
 
   always_comb
-    for (int k = 0; k < TAG_DEPTH; k++) begin
-      tag_index = tag_base + TAG_BITS'(k);
-      new_ranges[k] = event_ranges[tag_index];
-    end
+    for (int k = 0; k < TAG_DEPTH; k++)
+      new_ranges[k] = event_ranges[TAG_BITS'(tag_base + k)];
 
   // the head leaves on evt in the clock it is merged, so QUEUE_DEPTH events wait behind it
   always_comb
