@@ -44,6 +44,7 @@ module ctrl #(
 
   logic [COUNT_BITS-1:0] event_gray, event_count;
   logic [TAG_DEPTH-1:0] event_ranges;
+  logic range_q, range_late;
 
   assign event_count = from_gray(event_gray);
 
@@ -55,15 +56,13 @@ module ctrl #(
     if (!rst_n) event_gray <= '0;
     else event_gray <= to_gray(event_count + 1'b1);
 
-  // RSEL is written on the event edge beside the count, as in an asynchronous FIFO, and read only
-  // once the count has crossed, so a capture that went metastable has had a clock to settle
+  // the range is written on the event edge beside the count, as in an asynchronous FIFO, and read
+  // only once the count has crossed, so a capture that went metastable has had a clock to settle
   always_ff @(posedge ev or negedge rst_n)
     if (!rst_n) event_ranges <= '0;
-    else event_ranges[event_count[TAG_BITS-1:0]] <= rsel;
+    else event_ranges[event_count[TAG_BITS-1:0]] <= force_range ? frange : range_late;
 
   // pins without a clock
-
-  logic range_q;
 
   assign hold = ~rst_n;
   assign rsel = force_range ? frange : range_q;
@@ -78,6 +77,12 @@ module ctrl #(
     else reset_pipe <= {reset_pipe[0], 1'b1};
 
   assign clk_rst_n = reset_pipe[1];
+
+  // a crossing just before the analog side switches reaches EV after RSEL has changed, and no event
+  // of the new range can come within half a clock, so events tag a rule's change half a clock late
+  always_ff @(negedge clk or negedge clk_rst_n)
+    if (!clk_rst_n) range_late <= 1'b0;
+    else range_late <= range_q;
 
   logic [COUNT_BITS-1:0] gray_meta, gray_sync;
   logic [1:0] ev_pipe, force_pipe, frange_pipe;
@@ -252,8 +257,8 @@ module ctrl #(
   assign merged_count = queue_count + accepted;
 
   // tags in queue order, so that the new event in slot i finds its own at i modulo TAG_DEPTH
-  // more than TAG_DEPTH events in the synchronisers at once (far above the up threshold) overwrite
-  // tags before they are read, which matters only when FRANGE changes among them
+  // more than TAG_DEPTH events in the synchronisers at once overwrite tags before they are read,
+  // which matters only when FRANGE changes among them
   assign tag_base = seen_count[TAG_BITS-1:0] - queue_count[TAG_BITS-1:0];
 
   always_comb

@@ -43,6 +43,22 @@ module ctrl_tb;
 
   // scoreboard: the range at each event against RANGE at each EVT
 
+  // a rule's change reaches the integrators a few nanoseconds after its edge, so an event within
+  // half a clock of that edge belongs to the old range, while FORCE and FRANGE act at once
+  bit rsel_before, rsel_change_forced;
+  realtime rsel_changed = -1.0e9;
+
+  always @(rsel) begin
+    rsel_before = !rsel;
+    rsel_changed = $realtime;
+    rsel_change_forced = force_range || !rst_n;
+  end
+
+  function automatic bit integration_range();
+    if (!rsel_change_forced && $realtime - rsel_changed < T / 2) return rsel_before;
+    return rsel;
+  endfunction
+
   bit expected[$];
   bit reported_ranges[$];
   bit scoreboard_on = 1'b1;
@@ -52,7 +68,7 @@ module ctrl_tb;
   always @(posedge ev)
     if (rst_n) begin
       sent++;
-      if (scoreboard_on) expected.push_back(rsel);
+      if (scoreboard_on) expected.push_back(integration_range());
     end
 
   always @(posedge clk)
@@ -513,7 +529,7 @@ module ctrl_tb;
     clocks(10);
     check($sformatf("%s: down on its edge", name),
           rsel_falls == 1 && rsel_fall - down_edge < 1.0 && down_edge - rsel_fall < 1.0);
-    expect_range(name, "event", probe, offset < 0);
+    expect_range(name, "event", probe, offset < 0.5);
     end_sequence(name);
   endtask
 
@@ -533,7 +549,7 @@ module ctrl_tb;
     clocks(10);
     check($sformatf("%s: up on its edge", name),
           rsel_rises == 1 && rsel_rise - up_edge < 1.0 && up_edge - rsel_rise < 1.0);
-    expect_range(name, "event", probe, offset > 0);
+    expect_range(name, "event", probe, offset > 0.5);
     end_sequence(name);
   endtask
 
@@ -556,7 +572,34 @@ module ctrl_tb;
     check($sformatf("%s: up on its edge", name),
           rsel_rises == 1 && rsel_rise - up_edge < 1.0 && up_edge - rsel_rise < 1.0);
     expect_range(name, "stuck event", 0, 1'b0);
-    expect_range(name, "next event", probe, offset > 0);
+    expect_range(name, "next event", probe, offset > 0.5);
+    end_sequence(name);
+  endtask
+
+  // range-1 events at 9 MHz up to the switch, the last crossing reaching EV just after the up edge
+  task automatic up_switch_crossing();
+    string name;
+    int range2_reports;
+    name = "up-switch at 9 MHz, last event 2 ns after the up edge";
+    apply_reset();
+    to_mid_cycle();
+    #37;
+    fork
+      begin
+        pulse();
+        forever pulse_after(110.0);
+      end
+      wait (rsel === 1'b1);
+    join_any
+    disable fork;
+    ev = 1'b0;
+    #2;
+    pulse();
+    clocks(10);
+    range2_reports = 0;
+    foreach (reported_ranges[k]) range2_reports += reported_ranges[k];
+    check($sformatf("%s: %0d events, none reported in range 2 (%0d)", name, sent, range2_reports),
+          rsel === 1'b1 && sent > 6 && range2_reports == 0);
     end_sequence(name);
   endtask
 
@@ -650,8 +693,8 @@ module ctrl_tb;
     clear_log();
   endtask
 
-  real rule_offsets[] = '{-2.4, -1.4, -0.4, -0.08, 0.08, 0.6, 1.6};
-  real overrange_offsets[] = '{-0.4, -0.08, 0.08, 0.6, 1.6};
+  real rule_offsets[] = '{-2.4, -1.4, -0.4, -0.08, 0.08, 0.3, 0.6, 1.6};
+  real overrange_offsets[] = '{-0.4, -0.08, 0.08, 0.3, 0.6, 1.6};
   real force_offsets[] = '{-2.24, -1.24, -0.24, 0.24, 1.24, 2.24};
 
   // a rule that never fires would leave a wait hanging
@@ -704,6 +747,7 @@ module ctrl_tb;
     // offsets in clocks from the edge or change; an event 2.4 clocks ahead is taken in on the rule's own edge
     foreach (rule_offsets[k]) down_race(rule_offsets[k]);
     foreach (rule_offsets[k]) up_race(rule_offsets[k]);
+    up_switch_crossing();
     foreach (overrange_offsets[k]) overrange_race(overrange_offsets[k]);
     foreach (force_offsets[k]) begin
       frange_race(1'b1, force_offsets[k]);
