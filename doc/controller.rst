@@ -58,11 +58,13 @@ Event reporting
 
 Each event taken in is written into a queue together with its integration range, and the queue sends one event per clock on EVT with its range on RANGE. EVT rises on the third clock edge after the event when the queue is empty. Events that arrive faster than one per clock leave EVT high on consecutive clocks, so the host counts clocks with EVT high, not EVT edges. RANGE holds the range of the last reported event while EVT is low.
 
-The integration range of each event is the value of RSEL on its rising EV edge. The event domain writes RSEL on that edge into a four-entry tag register, at the low two bits of the event count, as an asynchronous FIFO writes data beside its write pointer. The clock domain reads the tag of each new event only after the Gray count has passed its two flip-flops, so a capture that went metastable has had at least one clock to settle. Every event in the queue carries its own tag, whatever changed the range (a rule, overrange, FORCE or FRANGE). Range-1 events that leave the queue after an up-switch therefore still carry RANGE = 0, and an event whose EV edge follows the edge of a down-switch carries RANGE = 0.
+The integration range of each event is taken on its rising EV edge. The event domain writes it into a four-entry tag register, at the low two bits of the event count, as an asynchronous FIFO writes data beside its write pointer. The clock domain reads the tag of each new event only after the Gray count has passed its two flip-flops, so a capture that went metastable has had at least one clock to settle, and every event in the queue carries its own tag.
 
-An event whose EV edge coincides with a change of RSEL may carry either range. So may an event whose crossing comes just before the analog side switches, when its EV edge reaches the controller after RSEL has changed. More than four events in the synchronisers at once (above about 5 MHz, far above the up threshold) overwrite tags before they are read, which matters only if FRANGE changes among them.
+With FORCE high the tag is FRANGE, as RSEL is. Otherwise it is a copy of the range register taken on the falling clock edge, so a change made by a rule on a rising edge reaches the tags half a clock later. A crossing made just before the analog side switches reaches EV a few nanoseconds after RSEL has changed (through the output delay, lsup, drv, disc and lsdn), and it keeps the old range. No event of the new range can come within half a clock of a rule's switch, because the first range-2 period after an up-switch is at least 500 ns even at 20 uA and a range-1 period at the down threshold is 1.56 us. Range-1 events that leave the queue after an up-switch therefore still carry RANGE = 0.
 
-The path from the tag register to the queue crosses from the event domain, like the Gray count, and is a false path for timing.
+An event whose EV edge coincides with the falling edge after a rule's switch, or with a change of FORCE or FRANGE, may carry either range. A crossing made just before a change of FRANGE whose EV edge comes after it carries the new range. More than four events in the synchronisers at once overwrite tags before they are read, which matters only if FRANGE changes among them.
+
+The path from the tag register to the queue crosses from the event domain, like the Gray count, and is a false path for timing. The copy of the range register on the falling edge is a half-cycle path.
 
 The queue holds 64 events behind the one on EVT. A batch that finds it full loses the events that do not fit, and nothing flags the loss. Only events faster than 4 MHz fill the queue. That happens in range 1 before an up-switch, where a 20 MHz train leaves fewer than 20 events waiting, and in a range forced to 1 with an input far above the up threshold, where 40 MHz events fill the queue after about 7 clocks.
 
@@ -91,4 +93,4 @@ One ``ctrl_cosim`` instance and one transient analysis can be run in each ngspic
 Verification
 ------------
 
-The self-checking Icarus testbench ``tests/rtl/ctrl_tb.sv`` drives the controller with event trains and a behavioural converter whose period grows by a factor of 100 in range 2. It checks reset (every output known at once, and never unknown afterwards), the up rule at 20 and 21 clocks with long and short periods in both orders and at arbitrary phase, the range-1 event trains of 4, 7.5, 8, 8.5, 16 and 20 MHz (each must switch up within 2 us), the integration range of every reported event, the down rule at 625 clocks, events from 2.4 clocks before to 1.6 clocks after the edge on which the down, up or overrange rule switches and around changes of FORCE and FRANGE (each reported range checked), overrange in both ranges, overrange followed by 40 nA, 100 pA and zero input, FORCE with the clock running and stopped, and the queue overflow. A second testbench checks the XFLAG of the wrapper. ``tests/test_ctrl.py`` builds and runs both under pytest.
+The self-checking Icarus testbench ``tests/rtl/ctrl_tb.sv`` drives the controller with event trains and a behavioural converter whose period grows by a factor of 100 in range 2. It checks reset (every output known at once, and never unknown afterwards), the up rule at 20 and 21 clocks with long and short periods in both orders and at arbitrary phase, the range-1 event trains of 4, 7.5, 8, 8.5, 16 and 20 MHz (each must switch up within 2 us), the integration range of every reported event, the down rule at 625 clocks, events from 2.4 clocks before to 1.6 clocks after the edge on which the down, up or overrange rule switches, a 9 MHz range-1 train whose last event comes 2 ns after the up edge, and events around changes of FORCE and FRANGE (each reported range checked), overrange in both ranges, overrange followed by 40 nA, 100 pA and zero input, FORCE with the clock running and stopped, and the queue overflow. A second testbench checks the XFLAG of the wrapper. ``tests/test_ctrl.py`` builds and runs both under pytest.
