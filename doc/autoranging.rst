@@ -36,6 +36,30 @@ The runs below are ``signoff sim`` dev runs at tt on the first cut (plain common
      - failed: up at 40.5 us and down at 217.5 us as expected, but no event came in range 1 at 30 nA before the input rose again, so no rate could be read there
      - 359
 
-In the step run IIN stood near 1.28 V in range 2 (0.28 V above VREFL), so closing T1 at the down-switch put the sensor's surplus charge on C1 and the converter stalled in range 1 until the input rose. The regulated common gate is meant to remove this failure. The runs have not been made on the repaired converter yet.
+In the step run IIN stood near 1.28 V in range 2 (0.28 V above VREFL), so closing T1 at the down-switch put the sensor's surplus charge on C1. EV stuck high, the overrange rule switched back up 1.5 us later, and the converter waited in range 2 until the input rose. The times in the table are those at which RANGE changed on EVT. The regulated common gate is meant to remove this failure.
 
-The same run shows a second fault, in the controller. The last range-2 event came at 216.78 us, at about the clock on which the 625-clock count since the event before it ran out. The down rule fired, and that event left on EVT at 217.5 us with RANGE already low, so a host would count 10 pC of input as 100 fC. RANGE must name the range in which each reported event was integrated, also when an event and the down rule meet in one clock. This is open, and the controller bench does not yet hold that case.
+The step run was repeated on the converter with the regulated common gate and with the controller that tags each event on its EV edge (``signoff sim`` dev run at tt, schematic, 616 CPU seconds). ``autorange_up`` has not been run on it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stretch
+     - First event in the expected range
+     - Rate error
+     - Largest gap (periods)
+   * - 1 uA, range 2
+     - 14.25 us after the release
+     - 0.00%
+     - 1.00
+   * - 30 nA, range 1
+     - 165.25 us after the step
+     - -2.44%
+     - 1.05
+   * - 1 uA, range 2
+     - 13.00 us after the step
+     - 0.00%
+     - 1.00
+
+All 35 events were reported, each in the range in which it was integrated, including ten range-1 events at about 9 MHz that were still in the synchronisers at the up-switch. EVT is aligned to the clock and a range-2 period at 1 uA is 40 clocks, so the range-2 rates read exact.
+
+The first-cut run also reported an event on EVT at 217.5 us with RANGE low, just after the down-switch. It was a crossing on C1 made by the sensor's surplus charge 28.6 ns after the down edge, so RANGE was right for it. The controller did report wrong ranges in two other cases, an event followed within the same clock by a change of FRANGE or by FORCE rising, and a range-1 crossing made just before an up-switch whose EV edge came after RSEL had changed. Both are fixed, as described in the note Range reported with an event near a range change. The controller testbench holds events from 2.4 clocks before to 1.6 clocks after the edge on which the down, up or overrange rule switches, a 9 MHz range-1 train whose last event comes 2 ns after the up edge, and events around changes of FORCE and FRANGE, and it checks the range reported with every event.
