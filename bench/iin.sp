@@ -16,8 +16,9 @@ vwindow window 0 pwl(0 0 26u 0 26.001u 1 45u 1 45.001u 0 180u 0 180.001u 1 200u 
 + 218u 0 218.001u 1 226u 1 226.001u 0 232u 0 232.001u 1 236u 1 236.001u 0)
 
 * a charge tolerance of 1 fC makes the step control resolve each trip of the discriminator;
-* with the default the time step collapsed at a trip (note Time step collapse at ss_cold)
-.option method=gear reltol=1e-4 chgtol=1e-15
+* with the default the time step collapsed at a trip (note Time step collapse at ss_cold).
+* KLU gives the figures of the default solver at about 13% less CPU (note CI budget)
+.option method=gear reltol=1e-4 chgtol=1e-15 klu
 .control
 set num_threads=1
 save v(xdut.ev) v(iin) v(vrefl) v(xdut.t23) v(window) v(rst_n) v(xdut.xflag) v(xdut.cgin) v(xdut.xcg.gate)

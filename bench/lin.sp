@@ -24,7 +24,8 @@ vrst rst_n 0 pwl(0 {vddd} 3u {vddd} 3.001u 0 20u 0 20.001u {vddd}
 * current tolerance resolves (note CI budget); a charge tolerance of 1 fC makes the step control
 * resolve each trip of the discriminator, where the default let the time step collapse
 * (note Time step collapse at ss_cold)
-.option method=gear reltol=1e-4 chgtol=1e-15
+* KLU gives the figures of the default solver at about 13% less CPU (note CI budget)
+.option method=gear reltol=1e-4 chgtol=1e-15 klu
 .control
 set num_threads=1
 save v(xdut.ev) v(xdut.out) v(rst_n) v(xdut.xflag)

@@ -15,8 +15,9 @@ vrst rst_n 0 pwl(0 {vddd} 3u {vddd} 3.001u 0 20u 0 20.001u {vddd}
 + 65u {vddd} 65.001u 0 66u 0 66.001u {vddd})
 
 * a charge tolerance of 1 fC makes the step control resolve each trip of the discriminator;
-* with the default the time step collapsed at a trip (note Time step collapse at ss_cold)
-.option method=gear reltol=1e-4 chgtol=1e-15
+* with the default the time step collapsed at a trip (note Time step collapse at ss_cold).
+* KLU gives the figures of the default solver at about 13% less CPU (note CI budget)
+.option method=gear reltol=1e-4 chgtol=1e-15 klu
 .control
 set num_threads=1
 save v(xdut.ev) v(rst_n) v(xdut.xflag)
