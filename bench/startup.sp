@@ -29,7 +29,9 @@ xmirror cgout mirror_out 0 tap mirror
 vmirror mirror_out mout 0
 
 .param tramp=10u
-.option method=gear reltol=1e-4
+* a charge tolerance of 1 fC: with the default the slow ramp at ss, -40 C and the fast passives
+* stopped with "timestep too small" at 396 us (crossing runs)
+.option method=gear reltol=1e-4 chgtol=1e-15
 .save v(vdda) i(vmota) i(vbias) v(cgin) v(vrefl) i(vmirror)
 
 .control
