@@ -157,4 +157,4 @@ The lin run that ended at ss_cold gave no figure: its 100 nA point of range 2 he
 Status
 ------
 
-Open. The keep-alive sinks are kept, because they let the disc bench run at tt and removed the stop from conv and from the original ovr path, but no change of the circuit tried here removes the stop in every case. The only measure that ran every case tried to its end is chgtol = 1e-16, at about twice the CPU time of each whole-converter run, and backward Euler costs three to six times, so neither fits the CI budget at every corner. A run that stops gives no value and stays listed in signoff/pending with this note as its reason.
+Mended by the charge tolerance. Once core1 was simulated from its extraction, the same kind of stop came at every corner (note Time step stop with the extracted core), so every converter deck, the startup deck and the ovr deck now set ``chgtol=1e-15``. With it every converter run ended at all four corners in one whole ``signoff run`` of the converter, lin at ss_cold included, and every lin point found its events. The keep-alive sinks stay. The CPU time that the tolerance costs is carried in the note CI budget.

@@ -66,7 +66,28 @@ A layout fix would have to put the missing Miller capacitance back between X and
 
 Both ways of restoring the Miller capacitance fail core1_disc_delay (10 ns), and the largest wiring load that could be taken off the output (EV to VDDA) buys back only 0.06 ns. The layout is therefore left as it is for this fault.
 
-Status
-------
+Fix
+---
 
-Open. A copy of the signoff sim run deck with ``chgtol=1e-16`` runs the whole conv bench on the extracted core to its end (see the note Range-1 charge with the extracted core for its figures and CPU time). Without a solver option, the remaining remedy is in the discriminator: more current in its third stage, so that MQ can carry more Miller capacitance, or a larger MQ, within the delay row.
+Every converter deck now sets ``chgtol=1e-15`` (1 fC), so the step control resolves each trip of the output stage. A plain ngspice copy of the conv run deck at tt on the extracted core with the earlier layout showed the three settings below. Tightening Newton alone does not help: the default reltol of 1e-3 stopped earlier, and the XSPICE trtol of 7 stopped with either charge tolerance.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Options
+     - Result
+     - CPU s
+   * - default chgtol, reltol=1e-3
+     - stops at 1.18 us
+     - 4
+   * - chgtol=1e-15
+     - ends, q1_err_pct 3.26, q2_err_pct -0.28
+     - 152
+   * - chgtol=1e-15, KLU
+     - ends, q1_err_pct 3.26, q2_err_pct -0.28
+     - 139 (159 for Sparse in the same pair of runs)
+   * - chgtol=1e-15 or 1e-16, KLU, trtol 7
+     - stops at 30.45 us
+     - 23, 30
+
+With the 1 fC tolerance and the present layout, every converter bench ran to its end at all four corners in a whole ``signoff run`` of the converter (figures in the README). The cost is about twice the CPU time of a run with the default tolerance, which the CI budget note carries. A discriminator whose third stage tolerates the post-layout MQ would let the decks go back to the default tolerance, but it needs delay that core1_disc_delay does not leave.
