@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases through it and reported only faults they could show. A second reading of the plan added R15, and R16 was found while the mirror was sized. R17 to R28 come from the review of the first cut and of the revised plan. The table keeps each finding, the fix, and the test or run that covers it. A run named here is a bench in ``signoff/orcif.toml``, a make target, or a test under ``tests/``; where the part is not built yet, the finding is an open item in ``signoff/pending``.
+The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases through it and reported only faults they could show. A second reading of the plan added R15, and R16 was found while the mirror was sized. R17 to R28 come from the review of the first cut and of the revised plan, and R29 and R30 from the runs of the repaired converter. The table keeps each finding, the fix, and the test or run that covers it. A run named here is a bench in ``signoff/orcif.toml``, a make target, or a test under ``tests/``; where the part is not built yet, the finding is an open item in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -65,8 +65,8 @@ The plan was reviewed before design work by reviewers who had no part in it. The
    * - R11
      - A minimum swap switch in series with C2 puts a pole near 90 MHz against a crossover near 35 MHz and costs about 20 degrees.
      - minor
-     - The C2 pair uses the wide gate ``tgw`` for every switch, and the loop bench counts its resistance.
-     - ``loop`` bench (row loop_stability).
+     - The C2 pair uses ten copies of each C1 switch (sw on the S side, tg on the OUT side), each its own instance, and 1 pF on S in pair2 holds the range-2 margin (note Range-2 phase margin).
+     - ``loop`` bench on the converter's own blocks (row loop_stability).
    * - R12
      - At 10 pA a 100 us ramp moves 1 fC, and ngspice's default abstol is 10% of the signal.
      - minor
@@ -96,22 +96,22 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - In range 2 IIN stood at 1.40 V at 1 uA at tt (conv bench), because the plain common gate's source-gate voltage grows with its current; a photodiode forward biased by 0.4 V at 105 C conducts more than the signal.
      - serious
      - Regulated common gate (cg) holding CGIN at VREFL from 64 nA to 10 uA, with a switched replica source of about 75 nA in range 1 (design in ``doc/cg.rst``).
-     - ``iin`` bench (project row iin_offset, 10 mV), ``loop`` bench for the cg loop at 64 nA and 10 uA, ``startup`` bench for the cg loop, ``frange`` rows.
+     - ``iin`` bench (project row iin_offset, 10 mV): 2.2 to 4.0 mV at the four corners on the extracted core. ``loop`` bench for the cg loop at 64 nA and 10 uA, ``startup`` bench for the cg loop. The ``frange`` rows still miss (open in ``signoff/pending``).
    * - R18
      - The floor bench read about 430 pA of leakage into S at ff_hot, from the PMOS drains of the transmission gates on S and the S plates.
      - serious
-     - NMOS-only switches (sw) on every node at VREFL, as T-switches, so that no off device sees more than the OTA offset. Not built yet.
-     - ``floor`` bench at ff_hot (row floor_100p, pending); five mismatch samples of it outside CI, not run yet (open item ``sw``).
+     - NMOS-only switches (sw) on every node at VREFL, T1, T2 and T3 as T-switches whose middle node is held at VREFL while open, so that no off device sees more than the OTA offset.
+     - ``floor`` bench at ff_hot (row floor_100p): 0.56% on the extracted core. Five mismatch samples of it at ff_hot outside CI (``make floor-mismatch``): 0.63 to 1.66% (``doc/floor_mismatch.rst``).
    * - R19
      - Range-1 events carry about 96 fC at tt, so the gain ratio centres near 104 to 105 before mismatch.
      - serious
-     - Find and remove the charge path (see R25). Not done yet.
-     - ``conv`` at tt (project row range1_charge, 1%, not in ``signoff/orcif.toml`` yet), ``ratio`` (row gain_ratio, pending).
+     - The S-side switches of C1 and their precharge are the same 0.3 um NMOS sw, whose channel charges cancel over one event (note Range-1 charge per event). In the layout the plate nodes are kept away from the complement gate tracks (note Range-1 charge with the extracted core).
+     - ``conv`` at tt (project row range1_charge, 1%): 0.58% on the extracted core. ``ratio`` (row gain_ratio): 20 samples from 97.4 to 99.8.
    * - R20
      - The loop bench draws its own copy of the integrator, so its phase margin is not the product's.
      - serious
-     - The loop bench instantiates core1, pair2, steer, cg and mirror as the converter uses them. Not done yet.
-     - ``loop`` bench (row loop_stability); open item ``loop_product`` in ``signoff/pending``.
+     - The loop bench instantiates core1, pair2, steer, cg and mirror as the converter uses them.
+     - ``loop`` bench (row loop_stability).
    * - R21
      - CI took 23,400 CPU seconds of ngspice and 60 minutes on 8 cores; on a machine 1.5 times slower lin passed its 60-minute limit and CI failed.
      - serious
@@ -120,8 +120,8 @@ The plan was reviewed before design work by reviewers who had no part in it. The
    * - R22
      - At ss_hot and ss_cold the lin, conv and frange windows ended before the third event, and conv and ovr stopped with "timestep too small" at ss_cold.
      - serious
-     - Windows sized from the slowest corner (conv range 2 to 110 us after the ss_cold run showed its first event 20.3 us after the release). The ss_cold stop is not mended. It is a Newton failure at a step that contains a whole trip of the discriminator's output chain, from which ngspice retries with the kit's OSDI devices starting at the failed iterate. The EV feedback is not involved. Keep-alive sinks in the discriminator moved the stops later, and only a far tighter chgtol removed them (note Time step collapse at ss_cold).
-     - every transistor row at all four corners; a run that stops is listed in ``signoff/pending``.
+     - Windows sized from the slowest corner. The stop is a Newton failure at a step that holds a whole trip of the discriminator's output chain, from which ngspice retries with the kit's OSDI devices starting at the failed iterate. Keep-alive sinks in the discriminator moved the stops, and on the extracted core the post-layout model of the output device MQ brought them to every corner. Every converter deck now sets a charge tolerance of 1 fC, with which every run ends (notes Time step collapse at ss_cold and Time step stop with the extracted core).
+     - Every transistor row at all four corners, in the whole ``signoff run``.
    * - R23
      - The cg PMOS with its well at VDDA needs its gate at -0.41 V for 64 nA at ss_cold.
      - serious
@@ -131,12 +131,12 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - At 64 nA and 105 C the cg loop keeps only 43 to 51 degrees with a 15 to 20 kHz crossover.
      - serious
      - Crossover set by a capacitor on the cg gate, 5 to 7 kHz at 64 nA in the loop bench. The amplifier tail follows the input, so the crossover rises with the CGIN pole at higher currents (about 200 kHz at 10 uA).
-     - ``loop`` bench, cg loop at 64 nA and 10 uA (row loop_stability).
+     - ``loop`` bench, cg loop at 64 nA and 10 uA (row loop_stability). The crossover at 10 uA (about 220 kHz) is above the plan's 10 kHz, listed as ``cg_crossover`` in ``signoff/pending``.
    * - R25
      - The range-1 deficit is a static loss from uncompensated NMOS channel charge of the C1 S-side switches.
      - serious
-     - C1 S-side switches near minimum, every C2 switch ten copies of the C1 switch. Not built yet.
-     - ``conv`` at tt (range1_charge), ``ratio`` (gain_ratio).
+     - C1 S-side switches at 0.3 um, every C2 switch ten copies of the matching C1 switch (note Range-1 charge per event).
+     - ``conv`` at tt (project row range1_charge), ``ratio`` (row gain_ratio).
    * - R26
      - Shrinking drv alone cannot bring CI to 10,000 CPU seconds.
      - serious
@@ -150,5 +150,15 @@ The plan was reviewed before design work by reviewers who had no part in it. The
    * - R28
      - With FORCE low and the clock running, the first cut cycles between the ranges after a down-switch, because IIN sits at 1.27 V in range 2 and closing T1 dumps the sensor's surplus charge onto C1.
      - serious
-     - IIN held at VREFL in range 2 by the regulated common gate (R17, R23). Not built yet.
+     - IIN held at VREFL in range 2 by the regulated common gate (R17, R23).
      - Auto-ranging whole-circuit runs up and down (open items ``dr1_whole_circuit`` and ``autorange_runs``).
+   * - R29
+     - Drawn, core1 gave range-1 events 3.2% above 100 fC at tt, because the complement swap gate coupled 0.52 fF onto the S-side plate of each C1 and its whole swing stayed on the outgoing plate.
+     - serious
+     - Each top plate drops between its own precharge and swap switches, C1b mirrors C1a terminal by terminal, and the swap gate tracks run seven tracks away from the plates (note Range-1 charge with the extracted core).
+     - ``conv`` at tt on the extracted core (project row range1_charge).
+   * - R30
+     - Since the regulated common gate went in, the range-2 rate at 10 uA reads 1.7 to 6.8% above the slope fitted at 1 uA, the worst at ff_hot.
+     - serious
+     - Not found yet.
+     - ``lin`` bench (rows nonlinearity and top_rate), open in ``signoff/pending``.
