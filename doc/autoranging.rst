@@ -38,7 +38,38 @@ The runs below are ``signoff sim`` dev runs at tt on the first cut (plain common
 
 In the step run IIN stood near 1.28 V in range 2 (0.28 V above VREFL), so closing T1 at the down-switch put the sensor's surplus charge on C1. EV stuck high, the overrange rule switched back up 1.5 us later, and the converter waited in range 2 until the input rose. The times in the table are those at which RANGE changed on EVT. The regulated common gate is meant to remove this failure.
 
-The step run was repeated on the converter with the regulated common gate and with the controller that tags each event on its EV edge (``signoff sim`` dev run at tt, schematic, 616 CPU seconds). ``autorange_up`` has not been run on it.
+Both runs were repeated on the repaired converter (regulated common gate, NMOS-only switches, core1 simulated from its extraction, 1 fC charge tolerance) with the controller that tags each event on its EV edge, by ``make autorange`` at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run, stretch
+     - First event in the expected range
+     - Rate error
+     - Largest gap (periods)
+     - CPU (s)
+   * - ``autorange_up``, 0.9 uA
+     - 15.50 us after the release, in range 2
+     - +0.25%
+     - 1.01
+     - 265
+   * - ``autorange_step``, 1 uA
+     - 14.25 us after the release, in range 2
+     - +1.27%
+     - 1.00
+     - 759 (whole run)
+   * - ``autorange_step``, 30 nA
+     - 164.75 us after the step, in range 1
+     - -1.23%
+     - 1.05
+     -
+   * - ``autorange_step``, 30 nA to 1 uA
+     - 13.00 us after the step, in range 2
+     - 0.00%
+     - 1.00
+     -
+
+The converter switched up at 0.9 uA, switched down after the step to 30 nA once the 625-clock count had run out, and switched up again at 1 uA, with no stall and every stretch within 1.3% of its input. An earlier ``signoff sim`` dev run of the step with the same controller, on the extraction of the earlier core1 layout and with the default charge tolerance, ran to its end and gave the figures below.
 
 .. list-table::
    :header-rows: 1
@@ -60,6 +91,6 @@ The step run was repeated on the converter with the regulated common gate and wi
      - 0.00%
      - 1.00
 
-All 35 events were reported, each in the range in which it was integrated, including ten range-1 events at about 9 MHz that were still in the synchronisers at the up-switch. EVT is aligned to the clock and a range-2 period at 1 uA is 40 clocks, so the range-2 rates read exact.
+In that earlier run all 35 events were reported, each in the range in which it was integrated, including ten range-1 events at about 9 MHz that were still in the synchronisers at the up-switch. EVT is aligned to the clock and a range-2 period at 1 uA is 40 clocks, so the range-2 rates read exact.
 
 The first-cut run also reported an event on EVT at 217.5 us with RANGE low, just after the down-switch. It was a crossing on C1 made by the sensor's surplus charge 28.6 ns after the down edge, so RANGE was right for it. The controller did report wrong ranges in two other cases, an event followed within the same clock by a change of FRANGE or by FORCE rising, and a range-1 crossing made just before an up-switch whose EV edge came after RSEL had changed. Both are fixed, as described in the note Range reported with an event near a range change. The controller testbench holds events from 2.4 clocks before to 1.6 clocks after the edge on which the down, up or overrange rule switches, a 9 MHz range-1 train whose last event comes 2 ns after the up edge, and events around changes of FORCE and FRANGE, and it checks the range reported with every event.

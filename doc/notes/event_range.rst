@@ -13,7 +13,7 @@ The waveforms saved by that run (EV, EVT, RANGE and IIN) show that this event wa
 
 The controller did report wrong ranges in two other cases. The clock domain takes in an event two or three clocks after its EV edge, through the two flip-flops of the Gray count, and it took the event's range from the range register delayed by the same two flip-flops. That is exact at the pins for a change on a clock edge. While FORCE was high, however, the range came from FRANGE sampled on the edge that took the event in, so an event followed within the same clock by a change of FRANGE, or by FORCE rising, was reported with the later range.
 
-The second case is a crossing made just before the analog side switches. Its EV edge reaches the controller a few nanoseconds after RSEL has changed, and the range register already holds the new range. A first version of the fix wrote RSEL itself into the event tags and so kept this fault. With it, ``autorange_step`` on the converter with the regulated common gate at tt (``signoff sim`` dev run, schematic) switched up on the edge at 21.25 us while range-1 events came at about 9 MHz. The tenth event reached EV 0.7 ns after that edge and was reported as range 2. With ten events in flight it also overwrote the tag of the sixth, which was reported as range 2 as well. The host would have read 20 pC where 200 fC came in. The former controller would have reported the tenth event in range 2 too.
+The second case is a crossing made just before the analog side switches. Its EV edge reaches the controller a few nanoseconds after RSEL has changed, and the range register already holds the new range. A first version of the fix wrote RSEL itself into the event tags and so kept this fault. With it, ``autorange_step`` on the converter with the regulated common gate at tt (``signoff sim`` dev run, extraction of an earlier core1 layout) switched up on the edge at 21.25 us while range-1 events came at about 9 MHz. The tenth event reached EV 0.7 ns after that edge and was reported as range 2. With ten events in flight it also overwrote the tag of the sixth, which was reported as range 2 as well. The host would have read 20 pC where 200 fC came in. The former controller would have reported the tenth event in range 2 too.
 
 Fix
 ---
