@@ -160,10 +160,11 @@ def converter_run(path, segment_count):
     return data, segments
 
 
-def segment_rate(time, event, threshold, segment, need=2):
-    # the time from a release to its first event is no whole period, so periods start at that event
+def segment_rate(time, event, threshold, segment, need=2, settle=0.0):
+    # the time from a release to its first event is no whole period, so periods start at that
+    # event, or at the first event after the settling time
     release, end = segment
-    edges = rising_edges(time, event, threshold, release, end)
+    edges = rising_edges(time, event, threshold, release + settle, end)
     return mean_rate(periods(edges, discard=0, need=need))
 
 

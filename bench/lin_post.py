@@ -22,6 +22,10 @@ POINTS = [
 ]
 FIT = {1: "10n", 2: "1u"}
 
+# after a release the regulated common gate slews its gate back from the range-1 level for
+# about 3 us, so range-2 periods are counted from the first event after 5 us
+SETTLE = {1: 0.0, 2: 5e-6}
+
 
 def ramp_window(current):
     # OUT 0.1 V to 0.3 V below its start level at the nominal slope, the same span at every current
@@ -34,9 +38,10 @@ def readings(data, segments, threshold):
     out = evmeas.column(data, "v(xdut.out)")
     from_periods = {}
     from_ramp = {}
-    for (name, current, _, method), segment in zip(POINTS, segments):
+    for (name, current, number, method), segment in zip(POINTS, segments):
         if method in ("periods", "both"):
-            from_periods[name] = evmeas.segment_rate(time, event, threshold, segment)
+            from_periods[name] = evmeas.segment_rate(time, event, threshold, segment,
+                                                     settle=SETTLE[number])
         if method in ("ramp", "both"):
             start, stop = ramp_window(current)
             from_ramp[name] = evmeas.falling_ramp(time, out, event, threshold, segment, start, stop)

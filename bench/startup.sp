@@ -17,7 +17,7 @@ xbias vddb 0 iota idisc icg icas bias
 vmota iota ib 0
 xota vdda 0 vrefl out out ib ota
 cout out 0 1p
-xdisc vdda 0 out vrefl vrefh vdda ev idisc disc
+xdisc vdda 0 out vrefl vth vdda ev idisc disc
 cev ev 0 15f
 xcasa icas icas cas 0 sg13_hv_nmos w=1u l=4u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xcasb cas cas 0 0 sg13_hv_nmos w=1u l=4u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
@@ -25,7 +25,9 @@ xcasb cas cas 0 0 sg13_hv_nmos w=1u l=4u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68
 * cg loop as in reset: T1, T2 and T3 open, replica on; IIN is parked, so the sensor is left out
 xsteer iin vrefl cgin mout vrefl 0 vdda 0 vdda 0 vdda vdda 0 vdda 0 steer
 xcgdut cgin cgin vrefl vdda 0 vdda 0 cgout icg tap cg
-xmirror cgout mirror_out 0 tap mirror
+xmirror cgout mirror_out 0 tap vth mirror
+xrth vrefh vth 0 rppd w=1u l=245u
+xcth vth 0 cap_cmim w=25.8u l=25.8u
 vmirror mirror_out mout 0
 
 .param tramp=10u

@@ -190,6 +190,18 @@ def test_segment_rate_drops_the_first_event():
         evmeas.segment_rate(time, event, 1.65, (1e-6, 3.5e-6))
 
 
+def test_segment_rate_after_settling():
+    # periods of 0.5 us until 3 us after the release at 1 us, 1 us after that
+    times = [1.5e-6, 2.0e-6, 2.5e-6, 3.0e-6, 4.5e-6, 5.5e-6, 6.5e-6, 7.5e-6]
+    step = 5e-9
+    time = [i * step for i in range(int(8e-6 / step))]
+    event = [3.3 if any(0 <= t - e < 20e-9 for e in times) else 0.0 for t in time]
+    assert evmeas.segment_rate(time, event, 1.65, (1e-6, 8e-6)) == pytest.approx(2e6, rel=1e-2)
+    assert evmeas.segment_rate(time, event, 1.65, (1e-6, 8e-6), settle=3e-6) == pytest.approx(1e6, rel=1e-2)
+    with pytest.raises(evmeas.MeasureError):
+        evmeas.segment_rate(time, event, 1.65, (1e-6, 8e-6), settle=5e-6)
+
+
 def test_falling_ramp_sign_and_window():
     time, out, event = sawtooth(1e-6, 3)
     assert evmeas.falling_ramp(time, out, event, 1.65, (1e-6, 4e-6), 0.1e-6, 0.9e-6) == pytest.approx(1e6)

@@ -52,3 +52,10 @@ C {lab_pin.sym} 780 -150 0 0 {name=l34 sig_type=std_logic lab=IN}
 C {lab_pin.sym} 820 -120 0 1 {name=l35 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 820 -150 0 1 {name=l36 sig_type=std_logic lab=VSS}
 T {one unit, IN/40 for the cg amplifier's tail; outside the ratio, so no cascode} 860 -190 0 0 0.2 0.2 {}
+C {iopin.sym} -400 -280 0 0 {name=p5 lab=CMP}
+C {hvn.sym} 800 -350 0 0 {name=MCMP w=4u l=25u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u}
+C {lab_pin.sym} 820 -380 0 1 {name=l37 sig_type=std_logic lab=CMP}
+C {lab_pin.sym} 780 -350 0 0 {name=l38 sig_type=std_logic lab=IN}
+C {lab_pin.sym} 820 -320 0 1 {name=l39 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 820 -350 0 1 {name=l40 sig_type=std_logic lab=VSS}
+T {one unit, IN/40 through the range-2 threshold resistor at the top level} 860 -390 0 0 0.2 0.2 {}

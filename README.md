@@ -72,6 +72,9 @@ The project needs these tools on the PATH: xschem, ngspice 45 (with its XSPICE c
 | `make sim` | netlists the schematics, builds the controller and runs the whole converter at tt (conv bench), printing its charge per event in both ranges |
 | `make test` | the tests of the measurement code and the controller's Icarus benches (pytest) |
 | `make signoff` | `signoff run signoff/orcif.toml`, every bench at every corner |
+| `make autorange` | the two auto-ranging runs with the clock running, outside CI (`doc/autoranging.rst`) |
+| `make crossings` | disc, startup, loop and conv at the crossing corners, outside CI (`doc/crossings.rst`) |
+| `make floor-mismatch` | five mismatch samples of the floor bench at ff_hot, outside CI (`doc/floor_mismatch.rst`) |
 | `bash .ci/run` | what CI runs: installs, builds, `make test`, then `signoff run` on each configuration, the pending list and each bench run's CPU time |
 
 ## Open items
