@@ -14,7 +14,7 @@ The discriminator's hysteresis stops gmin stepping. The runs below are plain ngs
 - With the schematic's solution given as a nodeset on every node, the extraction converges at once to the same point. The extracted devices match the schematic's, so the extraction only changes the path that Newton takes.
 - With the discriminator's input tied to its own 1.3 V source instead of OUT, case 1 converges at ss_cold. With the hysteresis transistor (MH2) removed, all eight cases converge at tt and ss_cold.
 - Solved afresh at each rshunt from 1 kOhm to 1 GOhm at ss_cold, the bench fails at 10 MOhm and 1 GOhm for both levels of range 1, and at 100 MOhm for 0.3 V. The discriminator alone, with OUT held at 1.3 V, converges at every rshunt from 1 MOhm to 10 GOhm, and so does the bench for case 1 with the discriminator input tied off (3 MOhm to 10 GOhm).
-- In a DC sweep of core1 alone, EV falls at OUT = 1.039 V at ss_cold and 1.051 V at tt, so at the bench's operating points (OUT at least 0.26 V beyond either threshold) the discriminator has one state. The bench has no bistable operating point.
+- In a DC sweep of core1 alone in range 1, EV falls at OUT = 1.039 V at ss_cold and 1.051 V at tt as OUT rises, so at the range-1 operating points (OUT 0.3 and 0.7 V above VREFL) the discriminator has one state, and the failing case is not bistable.
 
 Gmin stepping starts with every node heavily loaded and on its way to the operating point takes the discriminator through EV high and back (fresh operating points with rshunt of 10 to 100 kOhm have EV at 1.7 to 2.8 V). Its whole chain, hysteresis current included, then switches within one gmin step, and that step needs more Newton iterations than ngspice allows it (itl2, 50 by default). Smaller steps cannot avoid the switching, so gmin stepping gives up. Whether a given case gets through depends on small differences of the path, such as the wiring capacitors (which change the pivot order even at DC), the solver or the nodesets.
 
