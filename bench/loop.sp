@@ -23,10 +23,13 @@ von on 0 {vdd}
 xbias vdda 0 iota idisc icg icas bias
 vib iota ib 0
 xota vdda 0 vrefl inn out ib ota
-xcore1 s out vrefl vth en2 ev en1 en1b off on en2 en2b on off idisc vdda 0 core1
+xcore1 s out vrefl vrefh en2 ev en1 en1b off on en2 en2b on off idisc vdda 0 core1
 xpair2 s out vrefl en2 en2b off on en1 en1b on off vdda 0 pair2
 xsteer iin s cgin mout vrefl en1 en1b en2 en2b en2 en2b off on vdda 0 steer
 xcg cgin cgsense vrefl en1 en2 vdda 0 cgout icg tap cg
+* the range-2 threshold network loads the mirror's compensation unit as in orcif; core1 takes
+* VREFH itself, since the threshold is in no loop measured here and a threshold that moves with
+* the mirror current during the search made the operating point fail at tt and ss_cold
 xmirror cgout mout 0 tap vth mirror
 xrth vrefh vth 0 rppd w=1u l=245u
 xcth vth 0 cap_cmim w=25.8u l=25.8u

@@ -158,7 +158,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - Each top plate drops between its own precharge and swap switches, C1b mirrors C1a terminal by terminal, and the swap gate tracks run seven tracks away from the plates (note Range-1 charge with the extracted core).
      - ``conv`` at tt on the extracted core (project row range1_charge).
    * - R30
-     - Since the regulated common gate went in, the range-2 rate at 10 uA reads 1.7 to 6.8% above the slope fitted at 1 uA, the worst at ff_hot.
+     - Since the regulated common gate went in, the range-2 rate at 10 uA reads 1.7 to 6.8% above the slope fitted at 1 uA, the worst at ff_hot. Its cause is the cg's recovery from the reset that opens each point of the lin bench; once settled, the 10 uA point is 2.3 to 2.5% low at every corner (OTA lag, VREFL drop, break delay).
      - serious
-     - Not found yet.
-     - ``lin`` bench (rows nonlinearity and top_rate), open in ``signoff/pending``.
+     - lin counts range-2 periods from 5 us after a release. A mirror unit (IN/40) through 63 kOhm from VREFH lowers the range-2 threshold in proportion to the input, taking back two thirds of the settled terms (note Range-2 top point after a reset).
+     - ``lin`` bench (rows nonlinearity and top_rate): shortfall 1.14 to 1.37% at the four corners.

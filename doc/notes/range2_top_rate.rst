@@ -54,10 +54,34 @@ No. Change                                                           Result
 
 None of the three was kept. None makes the first measured period clean, because the gate has to travel 0.2 to 0.26 V and the adaptive tail starts from the replica's current. A partial recovery also makes the lin reading depend on how much transient is left, which can pass a row for the wrong reason.
 
+Fix
+---
+
+The bench and the circuit were changed separately.
+
+The reset transient belongs to the bench's way of starting every point and is not part of the steady transfer that nonlinearity and top_rate judge. lin_post now counts range-2 periods from the first event at least 5 us after the release, when the cg gate has settled, and the 3 uA and 10 uA segments of the lin deck are longer by the same amount. Range-1 points are read as before.
+
+The settled shortfall was first tried with a series resistor of 23.4 kOhm (rppd) between OUT and the OUT-side switches of C2, which makes OUT lead the plate by the C2 current times the resistor. lin (``signoff sim`` dev runs, extracted core1) then read err_10u_pct +0.58, +0.60, +0.65 and +0.41 at tt, ss_hot, ss_cold and ff_hot, but the resistor sits inside the range-2 loop and the loop bench fell to 58.9 degrees at ff_hot and about 61 degrees at tt, so it was not kept.
+
+The compensation kept is outside the loop. A mirror unit on the mirror gate (MCMP, IN/40, 250 nA at 10 uA) draws its current from VREFH through 63.0 kOhm (rppd 1 um x 245 um), and the node between them (vth, held by 1 pF) is the VREFH input of core1, which is the discriminator's range-2 threshold. The threshold therefore falls by about 16 mV at 10 uA, two thirds of the 24 mV that the three terms above add, so the 10 uA point stays a little below the range-2 slope at every corner and the shortfall keeps its sign. In range 1 the replica's IN/40 moves vth by about 0.1 mV. The same vth is the precharge level of the C1 plates, which the 1 pF holds during each precharge.
+
+lin on the extracted core1 with both changes (``signoff sim`` dev runs):
+
+=========== ============ ============ ================== ============
+Corner      err_3u_pct   err_10u_pct  shortfall_10u_pct  nonlin_pct
+=========== ============ ============ ================== ============
+tt          -0.35        -1.12        1.25               1.12
+ss_hot      -0.40        -1.14        1.14               2.70 (1 nA)
+ss_cold     -0.31        -1.00        1.14               1.42
+ff_hot      -0.41        -1.25        1.37               1.25
+=========== ============ ============ ================== ============
+
+top_rate (shortfall at ss_hot, 2%) is met. nonlinearity is met at tt, ss_cold and ff_hot. At ss_hot its worst point is the range-1 ramp reading at 1 nA (2.70%, 2.68% at 3 nA), which these changes do not touch and which stays open.
+
 Open
 ----
 
-Two changes remain, neither in the sizes of the cg, the mirror or T3:
+Two changes remain open:
 
 - a range-2 path that keeps its state through a reset with range 2 selected (T2 closed and the park open while T3 holds MOUT, or the cg amplifier output held during the reset). Both change drv and the reset sequence, so they need a design review before they are made;
-- a term that removes the settled 2.3 to 2.5% at 10 uA, which exceeds the specification's 2% on its own. The plan counts the drop across the C2 swap switches as the compensating term, and a series resistance of about 15 kOhm with each C2 would subtract 15 mV at 10 uA. It changes the range-2 phase margin and the match of the C2 switches with the C1 switches, and was not tried. More Gm1 or a shorter crossing-to-break time would also reduce it.
+- the settled terms themselves: more Gm1 or a shorter crossing-to-break time would make the compensation smaller, and a reference input for the discriminator that carries no sensor current would remove the VREFL term.
