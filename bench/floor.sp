@@ -12,8 +12,9 @@ vfrange frange 0 0
 vrst rst_n 0 pwl(0 {vddd} 3u {vddd} 3.001u 0 20u 0 20.001u {vddd}
 + 57.5u {vddd} 57.501u 0 58.5u 0 58.501u {vddd} 165.5u {vddd} 165.501u 0 166.5u 0 166.501u {vddd})
 
-* 10 pA moves 1 fC in 100 us, so the current tolerance is 1 fA and the charge tolerance follows it
-.option method=gear reltol=1e-4 abstol=1e-15 chgtol=1e-17
+* 10 pA moves 1 fC in 100 us, so the current tolerance is 1 fA and the charge tolerance follows
+* it; KLU gives the figures of the default solver at less CPU (note CI budget)
+.option method=gear reltol=1e-4 abstol=1e-15 chgtol=1e-17 klu
 .control
 set num_threads=1
 save v(xdut.ev) v(xdut.out) v(rst_n) v(xdut.xflag)

@@ -60,11 +60,11 @@ lop out lev 1e12
 vlev lev s dc {lev}
 
 .param range2=0 iin=10n lev=0.3 vinj=0 iinj=0 vinjc=0 iinjc=0
-* gmin stepping allows each step itl2 newton iterations, 50 by default. With the extracted
-* core1 in range 1 at tt and ss_cold, the step in which the discriminator leaves its
-* hysteresis needs more, and the operating point failed. 100 is enough at every corner,
-* 200 leaves a margin.
-.option method=gear reltol=1e-4 itl2=200
+* gmin stepping allows each step itl2 newton iterations, 50 by default. In range 1 the step
+* in which the discriminator leaves its hysteresis needs more, and the operating point failed
+* with the extracted core1 at tt and ss_cold; 200 was enough until the threshold network was
+* added to the mirror, after which ss_cold and the cold crossings needed more than 200
+.option method=gear reltol=1e-4 itl2=1000
 .save v(s) v(out) v(cgin) v(vrefl) i(vp) i(vpc) i(vib)
 
 .control
