@@ -1,7 +1,7 @@
 CI budget
 =========
 
-The whole of ``.ci/run`` may spend at most 10,000 CPU seconds of ngspice, the planted fault's reruns included, and no single ngspice run may take more than 15 minutes, so that CI fits its 120 minutes on a machine with 2 cores that runs 1.5 times slower than this one. The budget below is therefore kept at about 6,600 CPU seconds here, and every run under 10 minutes here.
+The whole of ``.ci/run`` may spend at most 10,000 CPU seconds of ngspice, the planted fault's reruns included, and no single ngspice run may take more than 15 minutes, so that CI fits its 120 minutes on a machine with 2 cores that runs 1.5 times slower than this one. The budget below aimed at about 6,600 CPU seconds here, and every run under 10 minutes here. Since core1 is simulated from its extraction and the converter decks carry a charge tolerance of 1 fC, the measured total is 10,804 s, above the budget (section Measured in CI).
 
 Cost of a run
 -------------
@@ -10,6 +10,8 @@ A run costs (accepted time points) x (time per point). The time per point grows 
 
 - switching: every event costs 800 to 900 accepted points at the default tolerances (2,000 with abstol=1e-15 and chgtol=1e-17), whatever the maximum step;
 - quiet integration: the window divided by the maximum step.
+
+With ``chgtol=1e-15``, which every converter deck now needs so that no run stops at a trip of the discriminator (note Time step stop with the extracted core), an event costs about twice as many points, and the extracted core1 and the repaired blocks (587 MOS devices in all, 200 of them the ten-copy C2 switches) cost about 11 ms a point. KLU gave the same figures as the default solver at about 13% less CPU (conv at tt, 139 s against 159 s in a pair of runs made together), so the converter decks and floor use it.
 
 Windows therefore hold one discarded interval and two measured periods a point, sized from the slowest corner (conv, lin, frange, ratio), or five periods where the review asks for five correct events (rsthold and ovr), and the maximum step is as long as a 20 ns run of the same deck allows.
 
@@ -92,7 +94,7 @@ ovr keeps the 20 ns step: its 4 MHz clock already sets a breakpoint every 125 ns
 Budget per bench
 ----------------
 
-Runs per bench follow the rows it feeds: a row without corners runs at all four, gain_ratio runs 20 mismatch samples at tt, floor runs at ff_hot and at ff_hot with 70 C, supply at tt and disc at ss_hot. The planted start-up fault reruns the startup bench. The estimate takes the chosen-step cost at tt for every corner.
+Runs per bench follow the rows it feeds: a row without corners runs at all four, gain_ratio runs 20 mismatch samples at tt, floor runs at ff_hot and at ff_hot with 70 C, supply at tt and disc at ss_hot. The planted start-up fault reruns the startup bench. The estimate takes the chosen-step cost at tt for every corner. It was made on the schematic at the default charge tolerance, before the extracted core1; the measured figures that replace it follow.
 
 .. list-table::
    :header-rows: 1
@@ -153,4 +155,6 @@ Runs per bench follow the rows it feeds: a row without corners runs at all four,
 Measured in CI
 --------------
 
-Two clean-clone runs of ``.ci/run`` on this machine (8 cores, 2026-12-23) gave the same figures. The later one, on the same decks, spent 4,140 CPU seconds of ngspice, faults included, and its longest run took 264 s (lin at ff_hot); the whole of ``.ci/run`` took 10 minutes 27 seconds (the earlier run: 4,371 s, 254 s, 11 minutes 51 seconds). A machine 1.5 times slower would spend about 6,200 to 6,600 s, with its longest run near 6.6 minutes. Per bench in the later run: lin 896 s (its ss_cold run stopped at 424 us after 139 s), ratio 1,407 s, ovr 529 s (ss_cold stopped at 24 us after 68 s), rsthold 299 s, frange 290 s, floor 271 s, conv 256 s (ss_cold stopped at 92 us), supply 68 s, disc 38 s, loop 26 s, startup 30 s and the fault's startup reruns 30 s. The README keeps the figures of the latest clean-clone run. Once the ss_cold stops are mended, those three runs would run to their ends and add an estimated 250 s.
+One clean-clone run of ``.ci/run`` on this machine (8 cores, 2026-12-23, commit d65bfe6, empty HOME) spent 10,804 CPU seconds of ngspice, faults included, and its longest run took 563 s (lin at ss_cold); the whole of ``.ci/run`` took about 27 minutes. Per bench: ratio 2,621 s, lin 2,146 s, loop 1,175 s, ovr 1,118 s, iin 812 s, rsthold 578 s, frange 569 s, conv 556 s, pwrup 509 s, floor 406 s, supply 138 s, startup 71 s, the fault's startup reruns 69 s and disc 36 s.
+
+The total misses the budget by 804 s, and on a machine with 2 cores that runs 1.5 times slower it would take about 135 minutes. The largest single step up came from the loop bench, whose operating point now needs up to 1,000 Newton iterations per gmin step (note Loop operating point), and from the charge tolerance. The windows of ratio (101 us) and lin (731.5 us) changed after the step comparisons above and were not compared again at a 20 ns step. The budget is listed in ``signoff/pending`` until it is met, for example by a discriminator output stage that lets the decks go back to the default charge tolerance, or by an operating point for the loop bench that needs no long gmin stepping.

@@ -76,25 +76,26 @@ Extracted wiring capacitance on the main nets (Magic, sum of ground and coupling
 Whole converter
 ---------------
 
-With the layout key in the converter's configuration, every transistor bench simulates this extraction and the wire-load estimates of core1 are gone from ``spice/core1.spice``. The conv bench at tt stops with "Timestep too small" at 30.33 us under ``signoff sim`` (note Time step stop with the extracted core). A copy of its run deck with ``chgtol=1e-16``, in plain ngspice, ends and gives:
+With the layout key in the converter's configuration, every transistor bench simulates this extraction and the wire-load estimates of core1 are gone from ``spice/core1.spice``. Without a tighter charge tolerance the conv bench stopped with "Timestep too small" at 30.33 us at tt (note Time step stop with the extracted core); with the 1 fC tolerance that the converter decks now carry, every bench ends at every corner. The conv bench at tt gave:
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - Extracted core
-     - Schematic
+     - Extracted core, clean-clone CI
+     - Trial netlist without the cell fringe, ``chgtol=1e-16``
+     - Schematic, ``signoff sim --schematic``
    * - q1_err_pct
+     - +0.81
      - -0.29
      - -0.18
    * - q2_err_pct
+     - -0.44
      - -0.28
      - -0.40
-   * - q1_worst_pct
-     - 0.29
-     - 0.18
    * - CPU seconds
+     - 146
      - 210
      - 101
 
-The schematic column is ``signoff sim --schematic`` at tt without ``chgtol``. The note Range-1 charge with the extracted core explains how the extracted figure came down from +3.22%.
+The CI column includes the range-2 threshold network (note Range-2 top point after a reset); the other two were run before it. The difference between the first two columns in range 1 is mostly the 0.775 fF of each C1's own cell fringe, which the extraction counts on top of the kit's perimeter term. The note Range-1 charge with the extracted core explains how the figure came down from +3.22%.

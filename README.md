@@ -15,32 +15,34 @@ ORCIF is an auto-ranging current-to-frequency converter IP on IHP SG13G2 (sg13_h
 
 ## Results
 
-All figures come from the schematic (no layout is extracted yet), from the second of two runs of `.ci/run` on a clean clone on 2026-12-23 (both gave the same figures) (`signoff run signoff/orcif.toml`, every bench at tt, ss_hot, ss_cold and ff_hot, gain_ratio with 20 mismatch samples at tt). The verdict of that run was SIGNOFF OPEN, not a sign-off: rows still open are listed in `signoff/pending` with their reasons.
+The figures come from one run of `.ci/run` on a clean clone with an empty HOME on 2026-12-23, on commit d65bfe6 (`signoff run signoff/orcif.toml`, every bench at tt, ss_hot, ss_cold and ff_hot, gain_ratio with 20 mismatch samples at tt). Every transistor bench simulates core1 from its capacitance-only extraction (`layout/core1.tcl`); every other block is the schematic. The verdict was SIGNOFF OPEN, not a sign-off: the rows still open are listed in `signoff/pending` with their reasons. `signoff run signoff/core1.toml` in the same run gave SIGNOFF PASS.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|
-| function_tt (charge per event, both ranges) | 5% at tt | 3.44% | | | | met |
-| function_corners | 20% | 3.44% | 10.35% | no value (1) | 18.15% | open |
-| supply_current | 40 uA at tt | 31.9 uA | | | | met |
-| disc_delay | 10 ns at ss_hot | | 5.01 ns | | | met |
-| loop_stability | 60 deg | 74.7 deg | 75.0 deg | 75.0 deg | 74.1 deg | met |
-| bias_startup | 50 us | 6.78 us | 3.24 us | 6.30 us | 1.01 us | met |
-| nonlinearity | 2% | 2.02% | 11.8% | no value (1) | 39.1% | open |
-| top_rate | 2% at ss_hot | (2.31%) | 0.93% | | | met |
-| floor_100p | 10% at ff_hot | | | | 430.8% | open |
-| floor_10p (stretch, 70 C) | 10% at ff_hot | | | | 1404% | printed |
-| gain_ratio (20 samples at tt) | 95 to 105 | 102.78 to 106.14 | | | | open |
-| reset_recovery (own row) | 20% | 3.44% | 6.15% | 7.58% | 18.16% | met |
-| overrange_recovery (own row) | 20% | 2.04% | 11.33% | no value (1) | 21.1% | open |
-| range_change_iin (own row) | 10 mV | 305.5 mV | 213.5 mV | 345.9 mV | 241.7 mV | open |
-| range_change_first_period (own row) | 5% | 65.2% | 46.6% | 69.4% | 54.5% | open |
+| function_tt (charge per event, both ranges) | 5% at tt | 0.81% | | | | met |
+| function_corners | 20% | 0.81% | 10.77% | 10.76% | 10.56% | met |
+| supply_current | 40 uA at tt | 33.5 uA | | | | met |
+| disc_delay | 10 ns at ss_hot | | 6.11 ns | | | met |
+| loop_stability | 60 deg | 71.7 deg | 72.3 deg | 72.8 deg | 67.2 deg | met |
+| bias_startup | 50 us | 14.8 us | 16.6 us | 22.2 us | 9.8 us | met |
+| nonlinearity | 2% | 1.12% | 2.70% | 1.42% | 1.25% | open |
+| top_rate | 2% at ss_hot | (1.25%) | 1.14% | (1.14%) | (1.37%) | met |
+| floor_100p | 10% at ff_hot | | | | 0.58% | met |
+| floor_10p (stretch, 70 C) | 10% at ff_hot | | | | 1.65% | printed |
+| gain_ratio (20 samples at tt) | 95 to 105 | 97.00 to 99.43 | | | | met |
+| reset_recovery (own row) | 20% | 0.79% | 10.77% | 10.74% | 9.24% | met |
+| power_on_recovery (own row) | 20% | 0.81% | 10.77% | 10.75% | 9.24% | met |
+| overrange_recovery (own row) | 20% | 7.19% | 16.55% | 18.43% | 17.69% | met |
+| iin_offset (own row) | 10 mV | 2.43 mV | 3.96 mV | 2.79 mV | 2.20 mV | met |
+| range1_charge (own row) | 1% at tt | 0.81% | | | | met |
+| range_change_iin (own row) | 10 mV | 10.2 mV | 29.1 mV | 302.1 mV | 23.6 mV | open |
+| range_change_first_period (own row) | 5% | 8.17% | 2.81% | 37.4% | 2.06% | open |
 | controller_rules (own row) | 0 | 0 | | | | met |
+| core1_disc_delay (core1.toml) | 10 ns at ss_hot | | 9.83 ns | | | met |
 
-(1) ngspice stopped with "timestep too small" at ss_cold (conv at 92.2 us, lin at 424.1 us, ovr at 24.0 us); the cause is open and described in the note Time step collapse at ss_cold.
+The charge errors of about 10% at ss_hot, ss_cold and ff_hot follow the MIM capacitor corners, which move C1 and C2 together. The nonlinearity miss at ss_hot is the range-1 ramp reading at 1 nA and 3 nA; every range-2 point is within 1.4% at every corner. The hysteresis, steady_range, model_agreement, logic and flow rows wait for the Python model, the logic bench and the flow. The planted start-up fault was caught by the bias_startup row, and the layout fault of core1 by LVS.
 
-In the conv bench at tt, range-1 events carry 96.6 fC and range-2 events 10.02 pC of input charge, with the pair alternating at every event. The hysteresis, steady_range, model_agreement, logic and flow rows wait for the Python model, the logic bench and the flow. The planted start-up fault was caught by the bias_startup row.
-
-CPU time of one ngspice run in that CI run (single-threaded, on this machine): conv 55 to 74 s, lin 233 to 264 s (139 s to the stop at ss_cold), floor 134 and 137 s, frange 66 to 78 s, ovr 136 to 163 s (68 s to the stop at ss_cold), ratio 63 to 83 s a sample, rsthold 64 to 79 s, supply 68 s, disc 38 s, loop 5 to 8 s, startup 7 to 8 s, and the fault's four startup reruns 6 to 8 s; 4,140 s in all, the longest run 264 s. The whole `.ci/run` took 10 minutes 27 seconds on 8 cores. How the windows and steps were chosen is in the note CI budget.
+CPU time of the ngspice runs in that CI run (single-threaded, on this machine, per run): lin 476 to 563 s, ratio 124 to 140 s a sample, loop 191 to 421 s, ovr 246 to 294 s, iin 185 to 215 s, floor 171 and 235 s, rsthold 133 to 151 s, frange 130 to 154 s, conv 130 to 146 s, pwrup 118 to 133 s, supply 138 s, disc 36 s, startup 17 to 19 s and the fault's four startup reruns 17 to 18 s; 10,804 s in all, above the budget of 10,000 s (open in `signoff/pending`), the longest run 563 s. The whole `.ci/run` took about 27 minutes on 8 cores. How the windows, steps and tolerances were chosen is in the note CI budget.
 
 ## Blocks
 
