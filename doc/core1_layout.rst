@@ -94,7 +94,7 @@ With the layout key in the converter's configuration, every transistor bench sim
      - -0.28
      - -0.40
    * - CPU seconds
-     - 146
+     - 135
      - 210
      - 101
 
