@@ -512,6 +512,21 @@ module ctrl_tb;
           reported_ranges.size() > index && reported_ranges[index] === range);
   endtask
 
+  // one event at an offset from the edge on which the range changes, and the edge checked
+  task automatic event_at_edge(input string name, input realtime switch_time, input real offset,
+                               input bit rising, output int probe);
+    #(switch_time + offset * T - $realtime);
+    probe = sent;
+    pulse();
+    clocks(10);
+    if (rising)
+      check($sformatf("%s: up on its edge", name),
+            rsel_rises == 1 && rsel_rise - switch_time < 1.0 && switch_time - rsel_rise < 1.0);
+    else
+      check($sformatf("%s: down on its edge", name),
+            rsel_falls == 1 && rsel_fall - switch_time < 1.0 && switch_time - rsel_fall < 1.0);
+  endtask
+
   task automatic down_race(input real offset);
     string name;
     realtime down_edge;
@@ -523,12 +538,7 @@ module ctrl_tb;
     to_mid_cycle();
     pulse();
     down_edge = $realtime - WIDTH + T / 2 + 627 * T;
-    #(down_edge + offset * T - $realtime);
-    probe = sent;
-    pulse();
-    clocks(10);
-    check($sformatf("%s: down on its edge", name),
-          rsel_falls == 1 && rsel_fall - down_edge < 1.0 && down_edge - rsel_fall < 1.0);
+    event_at_edge(name, down_edge, offset, 1'b0, probe);
     expect_range(name, "event", probe, offset < 0.5);
     end_sequence(name);
   endtask
@@ -543,12 +553,7 @@ module ctrl_tb;
     pulse();
     repeat (4) pulse_after(5 * T);
     up_edge = $realtime - WIDTH + T / 2 + 2 * T;
-    #(up_edge + offset * T - $realtime);
-    probe = sent;
-    pulse();
-    clocks(10);
-    check($sformatf("%s: up on its edge", name),
-          rsel_rises == 1 && rsel_rise - up_edge < 1.0 && up_edge - rsel_rise < 1.0);
+    event_at_edge(name, up_edge, offset, 1'b1, probe);
     expect_range(name, "event", probe, offset > 0.5);
     end_sequence(name);
   endtask
@@ -565,12 +570,7 @@ module ctrl_tb;
     up_edge = $realtime + T / 2 + 5 * T;
     #(4.1 * T);
     ev = 1'b0;
-    #(up_edge + offset * T - $realtime);
-    probe = sent;
-    pulse();
-    clocks(10);
-    check($sformatf("%s: up on its edge", name),
-          rsel_rises == 1 && rsel_rise - up_edge < 1.0 && up_edge - rsel_rise < 1.0);
+    event_at_edge(name, up_edge, offset, 1'b1, probe);
     expect_range(name, "stuck event", 0, 1'b0);
     expect_range(name, "next event", probe, offset > 0.5);
     end_sequence(name);
