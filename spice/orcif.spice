@@ -17,7 +17,7 @@ xmirror cgout mout VSS tap vth mirror
 * replica moves vth by 0.1 mV.
 * rppd 1u x 245u: 63.0 kOhm
 xrth VREFH vth VSS rppd w=1u l=245u
-* 1 pF: holds vth against the C1 precharge and the discriminator's kick, 94 ns with the resistor
+* 1 pF: holds vth against the C1 precharge and the discriminator's kick, 63 ns with the resistor
 xcth vth VSS cap_cmim w=25.8u l=25.8u
 
 xdrv VDDA VSS ev ph ra rst pre s1a s1ab s1b s1bb s2a s2ab s2b s2bb
@@ -40,4 +40,5 @@ xctrl VDDD VSS CLK RST_N FORCE FRANGE evd phd rseld holdd restored EVT RANGE OVR
 * wire load estimates
 cws s VSS 20f
 cwo out VSS 20f
+cwth vth VSS 5f
 .ends orcif
