@@ -59,6 +59,7 @@ CPU time of the ngspice runs in that CI run (single-threaded, on this machine, p
 | lsup, lsdn | xschem | `xschem/lsup.sch`, `xschem/lsdn.sch` |
 | por (power-on hold, described in `doc/power_on_hold.rst`) | xschem | `xschem/por.sch` |
 | core1, pair2, steer, orcif | SPICE | `spice/*.spice` |
+| range-2 threshold network (mirror unit MCMP, 63 kOhm and 1 pF on vth, described in the note Range-2 top point after a reset) | xschem and SPICE | `xschem/mirror.sch`, `spice/orcif.spice` |
 | core1 layout | Magic Tcl | `layout/core1.tcl`, described in `doc/core1_layout.rst`, judged by `signoff/core1.toml` |
 | ctrl | SystemVerilog | `rtl/ctrl.sv`, described in `doc/controller.rst` |
 
