@@ -64,12 +64,12 @@ Every variant converged every case at ss_hot and ff_hot. ngspice solves the oper
 Fix
 ---
 
-The loop deck sets itl2=200, twice the least value that converged every case in both views at all four corners. The choke, the nodesets, the cases and the checks on the operating point (OUT against S + lev, CGIN against VREFL in range 2, the bias current) are unchanged, and no tolerance was relaxed.
+The loop deck first set itl2=200, twice the least value that converged every case in both views at all four corners. Once the range-2 threshold network (note Range-2 top point after a reset) loaded the mirror, 200 no longer converged case 1 at ss_cold nor the cold crossings (tt_cold, ss_cold_high), and the deck now sets itl2=1000, with which every case converged at the four corners and the six crossing corners (``signoff sim`` dev runs and plain ngspice reruns of their run decks). The loop runs then took 191 to 421 CPU seconds in the clean-clone CI run of commit d65bfe6, against 69 to 102 s before, which is part of the CI budget overrun. A trial with the compensation unit drawing straight from VREFH in the loop deck and itl2=200 lost the operating point at ss_cold, tt_cold and ss_cold_rc_fast. The choke, the nodesets, the cases and the checks on the operating point (OUT against S + lev, CGIN against VREFL in range 2, the bias current) are unchanged, and no tolerance was relaxed.
 
 Figures
 -------
 
-``signoff sim`` dev runs of the loop bench with the fix, one run per corner. CPU time is the ngspice time of the run.
+``signoff sim`` dev runs of the loop bench with itl2=200, before the threshold network, one run per corner. CPU time is the ngspice time of the run. The CI figures with itl2=1000 are in the README.
 
 .. list-table::
    :header-rows: 1
