@@ -157,4 +157,6 @@ Measured in CI
 
 One clean-clone run of ``.ci/run`` on this machine (8 cores, 2026-12-23, commit d65bfe6, empty HOME) spent 10,804 CPU seconds of ngspice, faults included, and its longest run took 563 s (lin at ss_cold); the whole of ``.ci/run`` took about 27 minutes. Per bench: ratio 2,621 s, lin 2,146 s, loop 1,175 s, ovr 1,118 s, iin 812 s, rsthold 578 s, frange 569 s, conv 556 s, pwrup 509 s, floor 406 s, supply 138 s, startup 71 s, the fault's startup reruns 69 s and disc 36 s.
 
-The total misses the budget by 804 s, and on a machine with 2 cores that runs 1.5 times slower it would take about 135 minutes. The largest single step up came from the loop bench, whose operating point now needs up to 1,000 Newton iterations per gmin step (note Loop operating point), and from the charge tolerance. The windows of ratio (101 us) and lin (731.5 us) changed after the step comparisons above and were not compared again at a 20 ns step. The budget is listed in ``signoff/pending`` until it is met, for example by a discriminator output stage that lets the decks go back to the default charge tolerance, or by an operating point for the loop bench that needs no long gmin stepping.
+A second clean-clone run, of commit e61e8bb (which adds 5 fF of wire load on vth and changes tests and documents only), gave the same figures to three digits but spent 14,273 CPU seconds, its longest run 634 s (lin); every bench took about 30% longer, so the machine itself ran slower during that run. The whole of ``.ci/run`` took about 35 minutes.
+
+The total of the first run misses the budget by 804 s, and on a machine with 2 cores that runs 1.5 times slower it would take about 135 minutes. The largest single step up came from the loop bench, whose operating point now needs up to 1,000 Newton iterations per gmin step (note Loop operating point), and from the charge tolerance. The windows of ratio (101 us) and lin (731.5 us) changed after the step comparisons above and were not compared again at a 20 ns step. The budget is listed in ``signoff/pending`` until it is met, for example by a discriminator output stage that lets the decks go back to the default charge tolerance, or by an operating point for the loop bench that needs no long gmin stepping.
