@@ -5,7 +5,8 @@ module ctrl #(
   parameter int QUEUE_BITS = 6,
   parameter int UP_CLOCKS = 20,
   parameter int DOWN_CLOCKS = 625,
-  parameter int OVERRANGE_CLOCKS = 4
+  parameter int OVERRANGE_CLOCKS = 4,
+  parameter int FAST_CLOCKS = 3
 ) (
   input  logic clk,
   input  logic rst_n,
@@ -215,6 +216,60 @@ module ctrl #(
     else if (!range_q || forced || range_change || batch || ev_level || restore) idle <= '0;
     else idle <= idle + 1'b1;
 
+  // fast range-2 periods
+
+  // a 4-clock period read against the clock comes out as 3 now and then when the converter runs
+  // a little fast at 10 uA, so OVR is set and cleared by two periods in a row and never by one
+  logic [2:0] fast_gap;
+  logic fast_primed, previous_valid, previous_fast;
+  logic range2_batch, latest_valid, latest_fast, prior_valid, prior_fast, fast_set, fast_clear;
+
+  assign range2_batch = batch && range_q && integration_range;
+
+  always_comb begin
+    if (new_events > 1) begin
+      latest_valid = 1'b1;
+      latest_fast = 1'b1;
+    end else begin
+      latest_valid = fast_primed;
+      latest_fast = fast_gap <= FAST_CLOCKS;
+    end
+
+    if (new_events > 2) begin
+      prior_valid = 1'b1;
+      prior_fast = 1'b1;
+    end else if (new_events == 2) begin
+      prior_valid = fast_primed;
+      prior_fast = fast_gap <= FAST_CLOCKS;
+    end else begin
+      prior_valid = previous_valid;
+      prior_fast = previous_fast;
+    end
+  end
+
+  assign fast_set = range2_batch && latest_valid && latest_fast && prior_valid && prior_fast;
+  assign fast_clear = range2_batch && latest_valid && !latest_fast && prior_valid && !prior_fast;
+
+  always_ff @(posedge clk or negedge clk_rst_n)
+    if (!clk_rst_n) begin
+      fast_gap <= '0;
+      fast_primed <= 1'b0;
+      previous_valid <= 1'b0;
+      previous_fast <= 1'b0;
+    end else if (range_change) begin
+      fast_gap <= '0;
+      fast_primed <= 1'b0;
+      previous_valid <= 1'b0;
+      previous_fast <= 1'b0;
+    end else if (range2_batch) begin
+      fast_gap <= 3'd1;
+      fast_primed <= 1'b1;
+      previous_valid <= latest_valid;
+      previous_fast <= latest_fast;
+    end else if (fast_gap != 3'd7) begin
+      fast_gap <= fast_gap + 1'b1;
+    end
+
   // restore and overrange flag
 
   logic clear_pending;
@@ -224,22 +279,21 @@ module ctrl #(
     if (!clk_rst_n) restore <= 1'b0;
     else restore <= overrange && !up_switch;
 
-  // an event clears OVR only once EV is low again, so an event that sticks and restores does not drop OVR
-
+  // OVR clears only once EV is low again, so an event that sticks and restores does not drop it
   always_ff @(posedge clk or negedge clk_rst_n)
     if (!clk_rst_n) begin
       ovr <= 1'b0;
       clear_pending <= 1'b0;
-    end else if (down_rule) begin
+    end else if (range_change) begin
       ovr <= 1'b0;
       clear_pending <= 1'b0;
-    end else if (overrange && range_q) begin
+    end else if ((overrange && range_q) || fast_set) begin
       ovr <= 1'b1;
       clear_pending <= 1'b0;
     end else if (clear_pending && !ev_level) begin
       ovr <= 1'b0;
       clear_pending <= 1'b0;
-    end else if (ovr && batch) begin
+    end else if (ovr && fast_clear) begin
       clear_pending <= 1'b1;
     end
 

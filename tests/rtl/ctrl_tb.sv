@@ -98,11 +98,12 @@ module ctrl_tb;
   // edge log
 
   realtime ev_rise, rsel_rise, rsel_fall;
-  int rsel_rises, rsel_falls, restore_pulses, restore_long, ph_changes, ovr_falls;
+  int rsel_rises, rsel_falls, restore_pulses, restore_long, ph_changes, ovr_rises, ovr_falls;
   bit restore_seen;
 
   always @(posedge ev) ev_rise = $realtime;
   always @(ph) ph_changes++;
+  always @(posedge ovr) ovr_rises++;
   always @(negedge ovr) ovr_falls++;
 
   always @(posedge rsel) begin
@@ -185,6 +186,7 @@ module ctrl_tb;
     restore_pulses = 0;
     restore_long = 0;
     ph_changes = 0;
+    ovr_rises = 0;
     ovr_falls = 0;
   endtask
 
@@ -693,6 +695,135 @@ module ctrl_tb;
     clear_log();
   endtask
 
+  // fast range-2 events, periods in clocks
+
+  task automatic fast_start(input bit forced);
+    apply_reset();
+    if (forced) begin
+      force_range = 1'b1;
+      frange = 1'b1;
+      clocks(4);
+    end else begin
+      enter_range2();
+      clocks(20);
+    end
+    to_mid_cycle();
+    #37;
+  endtask
+
+  task automatic fast_periods(input string name, input real period, input int count, input bit set,
+                              input bit forced);
+    fast_start(forced);
+    pulse();
+    pulse_after(period * T);
+    clocks(4);
+    check($sformatf("%s: no OVR after one period", name), ovr === 1'b0);
+    repeat (count - 2) pulse_after(period * T);
+    clocks(4);
+    if (set)
+      check($sformatf("%s: OVR set, range 2 kept", name), ovr === 1'b1 && rsel === 1'b1 && ovr_falls == 0);
+    else
+      check($sformatf("%s: no OVR", name), ovr === 1'b0 && ovr_rises == 0 && rsel === 1'b1);
+    check($sformatf("%s: no RESTORE", name), restore_pulses == 0);
+    if (forced) begin
+      force_range = 1'b0;
+      frange = 1'b0;
+    end
+    end_sequence(name);
+  endtask
+
+  task automatic fast_set_time(input real period);
+    string name;
+    name = $sformatf("fast range 2, %.0f-clock periods", period);
+    fast_start(1'b0);
+    pulse();
+    pulse_after(period * T);
+    pulse_after(period * T);
+    clocks(2);
+    check($sformatf("%s: no OVR two clocks after the third event", name), ovr === 1'b0);
+    clocks(2);
+    check($sformatf("%s: OVR four clocks after the third event", name), ovr === 1'b1);
+    end_sequence(name);
+  endtask
+
+  task automatic fast_then_slow();
+    string name;
+    name = "fast range 2 then 4-clock periods";
+    fast_start(1'b0);
+    train(2 * T, 6);
+    clocks(4);
+    check($sformatf("%s: OVR set", name), ovr === 1'b1);
+    pulse_after(4 * T);
+    clocks(4);
+    check($sformatf("%s: OVR kept after one 4-clock period", name), ovr === 1'b1);
+    pulse_after(4 * T);
+    clocks(5);
+    check($sformatf("%s: OVR cleared after two", name), ovr === 1'b0 && ovr_falls == 1 && rsel === 1'b1);
+    to_mid_cycle();
+    pulse();
+    pulse_after(2 * T);
+    pulse_after(3 * T);
+    clocks(4);
+    check($sformatf("%s: set again by periods of 2 and 3", name), ovr === 1'b1 && ovr_rises == 2);
+    end_sequence(name);
+  endtask
+
+  task automatic fast_then_idle();
+    string name;
+    name = "fast range 2 then no input";
+    fast_start(1'b0);
+    train(2 * T, 6);
+    clocks(4);
+    check($sformatf("%s: OVR set", name), ovr === 1'b1);
+    clocks(600);
+    check($sformatf("%s: OVR and range 2 held 600 clocks on", name), ovr === 1'b1 && rsel === 1'b1);
+    clocks(40);
+    check($sformatf("%s: down-switch clears OVR", name), ovr === 1'b0 && rsel === 1'b0 && rsel_falls == 1);
+    end_sequence(name);
+  endtask
+
+  task automatic fast_after_stuck();
+    string name;
+    name = "stuck event then fast range 2";
+    fast_start(1'b0);
+    hold_ev(10 * T);
+    check($sformatf("%s: OVR set by the stuck event", name), ovr === 1'b1);
+    pulse_after(2 * T);
+    repeat (10) pulse_after(2 * T);
+    clocks(4);
+    check($sformatf("%s: OVR held throughout", name), ovr === 1'b1 && ovr_falls == 0);
+    end_sequence(name);
+  endtask
+
+  task automatic fast_range1_forced();
+    string name;
+    name = "forced range 1, 2-clock periods";
+    apply_reset();
+    force_range = 1'b1;
+    frange = 1'b0;
+    clocks(4);
+    to_mid_cycle();
+    train(2 * T, 12);
+    clocks(4);
+    check($sformatf("%s: no OVR", name), ovr === 1'b0 && ovr_rises == 0 && rsel === 1'b0);
+    force_range = 1'b0;
+    end_sequence(name);
+  endtask
+
+  task automatic fast_frange_change();
+    string name;
+    name = "forced range 2 with fast events, FRANGE to range 1";
+    fast_start(1'b1);
+    train(2 * T, 6);
+    clocks(4);
+    check($sformatf("%s: OVR set", name), ovr === 1'b1);
+    frange = 1'b0;
+    clocks(4);
+    check($sformatf("%s: OVR cleared with the range change", name), ovr === 1'b0 && rsel === 1'b0);
+    force_range = 1'b0;
+    end_sequence(name);
+  endtask
+
   real rule_offsets[] = '{-2.4, -1.4, -0.4, -0.08, 0.08, 0.3, 0.6, 1.6};
   real overrange_offsets[] = '{-0.4, -0.08, 0.08, 0.3, 0.6, 1.6};
   real force_offsets[] = '{-2.24, -1.24, -0.24, 0.24, 1.24, 2.24};
@@ -738,6 +869,24 @@ module ctrl_tb;
     overrange_then_input("overrange then 100 pA", 1.0e6, 2);
     overrange_then_input("overrange then zero input", 0.0, 0);
     forced_range1_overrange();
+
+    fast_periods("fast range 2, periods of 2 clocks", 2.0, 10, 1, 1'b0);
+    fast_periods("fast range 2, periods of 3 clocks", 3.0, 10, 1, 1'b0);
+    fast_periods("fast range 2, periods of 4 clocks", 4.0, 10, 0, 1'b0);
+    fast_periods("fast range 2, periods of 5 clocks", 5.0, 10, 0, 1'b0);
+    fast_periods("range 2 at 10 uA read 1.25% fast (3.95 clocks)", 3.95, 40, 0, 1'b0);
+    fast_periods("range 2 at 11.6 uA (3.45 clocks)", 3.45, 20, 1, 1'b0);
+    fast_periods("range 2 at 10.8 uA (3.7 clocks)", 3.7, 20, 0, 1'b0);
+    fast_periods("fast range 2, two events per clock", 0.5, 10, 1, 1'b0);
+    fast_periods("forced range 2, periods of 2 clocks", 2.0, 10, 1, 1'b1);
+    fast_periods("forced range 2, periods of 4 clocks", 4.0, 10, 0, 1'b1);
+    fast_set_time(2.0);
+    fast_set_time(3.0);
+    fast_then_slow();
+    fast_then_idle();
+    fast_after_stuck();
+    fast_range1_forced();
+    fast_frange_change();
 
     force_clock_running();
     force_clock_stopped();
