@@ -53,11 +53,12 @@ def range1_rate(params, frequency):
 def scenarios(params):
     trains = []
 
-    def add(name, current, stop, phase, force=()):
-        trains.append((name, current, stop, phase, force))
+    def add(name, current, stop, phase, force=(), width=25e-9):
+        trains.append((name, current, stop, phase, force, width))
 
     # steady currents across both ranges
-    add("steady_3n", 3e-9, 150e-6, 11e-9)
+    add("steady_100p", 100e-12, 2.1e-3, 11e-9)
+    add("steady_3n", 3e-9, 150e-6, 53e-9)
     add("steady_60n", 60e-9, 30e-6, 97e-9)
     add("steady_200n", 200e-9, 160e-6, 203e-9)
     add("steady_1u", 1e-6, 60e-6, 149e-9)
@@ -90,6 +91,10 @@ def scenarios(params):
     add("forced_range1_overrange", step((0, 50e-9), (10e-6, 1e-3), (12e-6, 50e-9)), 30e-6, 17e-9,
         force=[(0, 1, 0)])
     add("force_low_current_released", 20e-9, 400e-6, 101e-9, force=[(0, 1, 1), (30.03e-6, 0, 1)])
+
+    # 40 MHz in a forced range 1 fills the event queue; short EV pulses keep the loop from sticking
+    add("forced_range1_40MHz_queue", step((0, range1_rate(params, 40e6)), (3e-6, 0.0)), 40e-6, 31e-9,
+        force=[(0, 1, 0)], width=10e-9)
     return trains
 
 
@@ -229,8 +234,8 @@ def run(folder):
     failures = 0
     clocks = 0
     report = []
-    for name, current, stop, phase, force in scenarios(params):
-        model_run = autorange.run(params, current, stop, clock_phase=phase, force=force)
+    for name, current, stop, phase, force, width in scenarios(params):
+        model_run = autorange.run(params, current, stop, clock_phase=phase, force=force, width=width)
         train = trains / f"{name}.txt"
         write_train(train, model_run, len(model_run.clocks))
         logged = parse_replay(simulate(replay, trains / f"{name}.log", f"+train={train}"))
@@ -238,9 +243,9 @@ def run(folder):
         failures += len(differences)
         clocks += len(logged)
         model_features = features(expected(model_run))
-        report.append(f"{name}: {len(model_run.events)} events, {len(model_features['evt'])} EVT, "
-                      f"{len(model_features['range_changes'])} range changes, "
-                      f"{len(model_features['ovr'])} OVR changes, {len(logged)} clocks")
+        report.append(f"{name}: {len(logged)} clocks, {len(model_run.events)} events, "
+                      f"{len(model_features['evt'])} EVT, RSEL (clock, level) {model_features['range_changes']}, "
+                      f"OVR {model_features['ovr']}, {len(model_features['restore'])} RESTORE")
         for item, text in differences.items():
             report.append(f"  MISMATCH {item}: {text}")
 
