@@ -40,6 +40,7 @@ Rule       Condition                                                        Acti
 up         range 1, the last four complete periods total at most 20 clocks  RSEL = 1 on the edge that takes in the fifth event
 down       range 2, 625 clocks since the last event or the up-switch        RSEL = 0 on that edge
 overrange  the synchronised EV level high on four consecutive edges         up at once in range 1, OVR = 1 and one RESTORE clock in range 2
+fast       range 2, two periods in a row of at most 3 clocks each           OVR = 1 on the edge that takes in the second
 ========== ================================================================ ==========================================
 
 Periods are measured between events, each event stamped with the clock period in which it was seen. Several events seen in one clock form periods of zero, so the sum of four periods is the time from the first to the fifth event to within one clock at any event rate. A period that begins at reset, at a range change or while the range is forced is never counted, and neither is an event whose range differs from the present one.
@@ -51,7 +52,13 @@ Overrange
 
 EV that stays high means that OUT did not return to the start level, for example after a reset held with current flowing or with an input above range 2. The overrange detector acts on the sixth rising edge after EV rises. In range 1 it switches up at once, which moves OUT to the range-2 start level. In range 2 it sets OVR and raises RESTORE for one clock, and drv precharges the active capacitor and swaps it back in. While EV stays high RESTORE repeats every fourth clock. In a range forced to 1, where no up-switch is allowed, the detector raises RESTORE without setting OVR.
 
-OVR clears when an event is taken in after it was set and the EV level is low again, that is when a normal period ends with an event. It also clears at a down-switch. An event that sticks again keeps OVR set throughout.
+Above about 13 uA the converter still converts in range 2 (an event every 500 ns at 20 uA), and EV clears 20 to 30 ns after each crossing, so the detector above never acts. The fast rule therefore sets OVR from the event count. Range-2 periods are stamped in clocks as the up rule stamps range-1 periods, events seen in one clock giving periods of zero, and OVR is set on the edge that takes in the second of two periods in a row of at most 3 clocks. The time from a range change to the first range-2 event is not a period. With a steady input the rule fires above 11.4 uA, where the mean period is below 3.5 clocks, and at the third event above 13.3 uA. A single period of 3 clocks is not enough, because a 4-clock period read against the clock comes out as 3 now and then when the converter runs about 1% fast at 10 uA. The fast rule raises no RESTORE, since the loop is still working.
+
+OVR clears once two range-2 periods in a row have each lasted more than 3 clocks and the EV level is low again, one edge after the event that ends the second is taken in. A period that ends with a stuck event counts as one of the two, so after a stuck event and a restore the second normal event clears OVR. OVR also clears at every range change, the down-switch and a change of FRANGE included, so it is never set in range 1. An event that sticks again keeps OVR set throughout, because the detector sets OVR again before the EV level falls.
+
+In the ovr bench (20 uA in a forced range 2, then 5 uA from 26 us) OVR rose at 22.50 us, 1.7 us after the first event after the release, and fell at 31.50 us, after two periods of about 2 us at 5 uA. That is a ``signoff sim signoff/orcif.toml ovr --corner tt`` run of 2026-12-23 on commit 8064e58, with the extracted core1 and the schematic of every other block. The same run gave overrange_recovery 7.19%.
+
+The fast rule needs no block on the down rule of its own, because each event restarts the down count. When the input stops, the down-switch follows 625 clocks after the last event and clears OVR.
 
 Event reporting
 ---------------
@@ -93,4 +100,50 @@ One ``ctrl_cosim`` instance and one transient analysis can be run in each ngspic
 Verification
 ------------
 
-The self-checking Icarus testbench ``tests/rtl/ctrl_tb.sv`` drives the controller with event trains and a behavioural converter whose period grows by a factor of 100 in range 2. It checks reset (every output known at once, and never unknown afterwards), the up rule at 20 and 21 clocks with long and short periods in both orders and at arbitrary phase, the range-1 event trains of 4, 7.5, 8, 8.5, 16 and 20 MHz (each must switch up within 2 us), the integration range of every reported event, the down rule at 625 clocks, events from 2.4 clocks before to 1.6 clocks after the edge on which the down, up or overrange rule switches, a 9 MHz range-1 train whose last event comes 2 ns after the up edge, and events around changes of FORCE and FRANGE (each reported range checked), overrange in both ranges, overrange followed by 40 nA, 100 pA and zero input, FORCE with the clock running and stopped, and the queue overflow. A second testbench checks the XFLAG of the wrapper. ``tests/test_ctrl.py`` builds and runs both under pytest.
+The self-checking Icarus testbench ``tests/rtl/ctrl_tb.sv`` drives the controller with event trains and a behavioural converter whose period grows by a factor of 100 in range 2. It checks reset (every output known at once, and never unknown afterwards), the up rule at 20 and 21 clocks with long and short periods in both orders and at arbitrary phase, the range-1 event trains of 4, 7.5, 8, 8.5, 16 and 20 MHz (each must switch up within 2 us), the integration range of every reported event, the down rule at 625 clocks, events from 2.4 clocks before to 1.6 clocks after the edge on which the down, up or overrange rule switches, a 9 MHz range-1 train whose last event comes 2 ns after the up edge, and events around changes of FORCE and FRANGE (each reported range checked), overrange in both ranges, overrange followed by 40 nA, 100 pA and zero input, FORCE with the clock running and stopped, and the queue overflow. For the fast rule it checks OVR after two range-2 periods of 2 or 3 clocks and never after one, no OVR at periods of 4 and 5 clocks, at 3.7 clocks and at 3.95 clocks (10 uA read 1.25% fast), OVR at 3.45 clocks and with two events in one clock, the same in a forced range 2, OVR kept after one 4-clock period and cleared after two, OVR held through a stuck event followed by fast events, cleared by the down-switch after the events stop and by a change of FRANGE, and never set in a forced range 1 with 2-clock periods. A second testbench checks the XFLAG of the wrapper. ``tests/test_ctrl.py`` builds and runs both under pytest, and the ``rules`` bench runs the first as the row controller_rules.
+
+Model of the rules
+------------------
+
+``model/rules.py`` restates the controller at the clock level in Python, register by register: the reset synchroniser, the two-flop synchronisers of the event count, EV, FORCE and FRANGE, the up, down, overrange and fast rules, the four-entry tag register, the half-clock copy of the range register and the event queue. It has no metastability, as the RTL under Icarus has none.
+
+============================= ==================================================================================
+Name                          Meaning
+============================= ==================================================================================
+``Controller(force, frange)`` the controller just after RST_N rises, with FORCE and FRANGE as given
+``clock(ev_level, events)``   one rising clock edge, with EV at the edge and the count of EV rising edges so far
+``tags`` (keyword)            the range each new event recorded on its EV edge, from ``tag(early)``
+``tag(early)``                the range an EV edge records now, ``early`` before the falling clock edge
+``range``                     RSEL after the edge, 0 for range 1
+``evt``, ``evt_range``        EVT and RANGE after the edge
+``ovr``, ``restore``          OVR and RESTORE after the edge
+``force``, ``frange``         FORCE and FRANGE, which the caller may change between edges
+============================= ==================================================================================
+
+``model/autorange.py`` closes the loop with the converter model. The input current, a function of time, is integrated on the active range's capacitor (I + Ileak against Q1 in range 1, I/k(I) against Q2 in range 2). EV rises tbreak after the crossing and stays high for 25 ns, the twin capacitor then integrating from its start level, so a steady input gives events at the period of the converter model. The charge integrated when the range changes is lost, and a RESTORE precharges the active capacitor for one clock. A crossing made while EV is still high leaves EV high until a restore or a range change, which is how the model reaches a stuck loop. Clock edges come every 250 ns from a start phase, RST_N rises just before time zero, and times are kept to 1 ps with EV edges moved off clock edges by 1 ps. ``run()`` returns the events with their range tags, the range changes and the charge lost at each, the EV pulses, FORCE changes and the outputs after every clock edge.
+
+Logic bench
+-----------
+
+The logic bench (``logic`` in ``signoff/orcif.toml``, ``bench/logic.py``) compares the RTL with the model of the rules. For each train it runs the closed loop at nominal parameters, writes the EV pulses and the FORCE and FRANGE changes into the run folder (``trains/NAME.txt``), replays them into ``rtl/ctrl.sv`` under Icarus with ``tests/rtl/replay_tb.sv`` at the same clock phase, and reads the controller's outputs at every clock edge from the log. The replay is open loop, so a controller that switches at a different clock no longer sees the events that its switch would have caused, and the difference shows in the comparison.
+
+======================== ===============================================================================
+Trains                   Input
+======================== ===============================================================================
+steady                   100 pA, 3 nA and 60 nA in range 1, 200 nA, 1 uA and 8 uA through an up-switch
+near the up rule         80.5 nA and 78 nA, four periods of about 20 clocks
+range-1 event rates      4, 7.5, 8, 8.5, 16 and 20 MHz from the release, each switching up
+range changes            30 nA, 1 uA, 20 nA; 2 uA, 40 nA, 3 uA; 5 uA decaying to 10 nA with 60 us
+stuck loop               1 mA (EV sticks in both ranges), then zero or 1 uA
+fast range-2 events      20 uA then 5 uA, 13 uA then zero, and 10 uA
+FORCE and FRANGE         forced range 2 at 20 uA, forced range 1 at 300 nA with FRANGE to range 2 and a release, forced range 1 with a 1 mA step, forced range 2 at 20 nA then released, forced range 1 at 40 MHz with 10 ns EV pulses (queue overflow)
+======================== ===============================================================================
+
+Each train compares five items between the model and the log: the clocks with EVT high, the RANGE tag at each of them, the clock and level of each change of RSEL, the clock and level of each change of OVR, and the clocks with RESTORE high. Every item that differs counts as one failure (figure ``failures``, row logic_bench), and ``logic_report.txt`` in the run folder names it. An unknown output never equals the model, so it counts as a difference too. The bench exits non-zero when iverilog or vvp is missing, a testbench does not compile, vvp ends with an error, a train's pulses overlap, or a log has a line it cannot parse, a clock out of order or fewer clocks than announced.
+
+With the model at nominal parameters, the bench gave failures = 0 over 27 trains (19,968 clocks) and x_outputs = 0 over 49 reset cases (``signoff sim signoff/orcif.toml logic``, 2026-12-23, commit 4ec6056). The figures come from the model and the RTL alone. With the planted fault ``tests/faults/ctrl_up_rule_off_by_one.patch`` applied to a copy of the project, the same bench gave failures = 2, the missing up-switch of the two trains near the up rule.
+
+Reset test
+----------
+
+``tests/rtl/reset_tb.sv`` resets the controller from twelve states: idle in range 1, range-1 periods half collected, the fifth event of an up-switch in the synchronisers, the queue holding events of a 40 MHz train in a forced range 1, range 2 idle, range 2 three clocks before the down edge, a stuck EV in range 2 with OVR set and RESTORE pulsing, OVR set by fast range-2 events, a forced range 2, a forced range 1 with a restore, EV high across the release, and the clock stopped during the reset. Each state is reset with RST_N falling 1, 60, 126 and 249 ns after a clock edge and held for 1.3 clocks, and a short train follows the release. The first reset from the unknown state of every register at time zero is a case of its own. Every output is checked for X or Z 1 ps after each rising clock edge and each change of RST_N, from the fall of RST_N to 40 clocks after the train, which gives the figure ``x_outputs`` (row logic_reset). The outputs 1 ps after RST_N falls and just before it rises must equal the model's reset state (HOLD 1, PH 0, RSEL equal to FRANGE when FORCE is high and 0 otherwise, EVT, RANGE, OVR and RESTORE 0), and each case that differs adds one to ``failures``.

@@ -16,12 +16,12 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - Range 1 at 0.9 uA gives events near 8 MHz. A two-flop synchroniser of PHASE aliases them, four seen periods never total 20 clocks, and the converter stays in range 1 reading about 15 nA. Windows recur near 16 and 24 MHz.
      - serious
      - The event domain keeps a Gray-coded event counter that the clock domain synchronises, so the up rule works on exact counts at any rate.
-     - ``tests/rtl/ctrl_tb.sv`` (event trains at 4, 7.5, 8, 8.5, 16 and 20 MHz, each switching up within 2 us), run by ``make test``. The whole-circuit run at 0.9 uA with the clock running is not built yet (open item).
+     - ``tests/rtl/ctrl_tb.sv`` (event trains at 4, 7.5, 8, 8.5, 16 and 20 MHz, each switching up within 2 us), run by ``make test``; the ``logic`` bench (row logic_bench) replays the model's trains at the same rates into the RTL. The whole-circuit run at 0.9 uA with the clock running is not built yet (open item).
    * - R2
      - RST_N held low for 100 us with 10 nA flowing lets OUT run past VREFL to its rail. At release EV is already high, no edge comes, and the converter never recovers. Power-up with VDDA first, an input above range 2 and a bench started from a DC operating point end the same way.
      - serious
      - Reset parks IIN and holds the selected capacitor at its start levels. An overrange rule (EV high for 4 clocks) switches up in range 1 and in range 2 sets OVR and restores the active capacitor. Benches start from a reset pulse. A VDDA-side power-on hold (cell ``por``) keeps drv in reset while VDDD is absent.
-     - ``rsthold`` bench (row reset_recovery), ``ovr`` bench (row overrange_recovery), controller bench sequences for reset, overrange and FORCE (row controller_rules). In the ovr bench the converter keeps up with 20 uA in range 2, so OVR was never set there; the overrange path is exercised in the controller bench only. ``pwrup`` bench (row power_on_recovery): VDDA up 50 us before VDDD with 10 nA flowing.
+     - ``rsthold`` bench (row reset_recovery), ``ovr`` bench (row overrange_recovery), controller bench sequences for reset, overrange and FORCE (row controller_rules), and the ``logic`` bench with its reset test (rows logic_bench and logic_reset). In the ovr bench the converter keeps up with 20 uA in range 2, so OVR there comes from the fast rule of R27; the EV-high path is exercised in the controller bench and the logic bench. ``pwrup`` bench (row power_on_recovery): VDDA up 50 us before VDDD with 10 nA flowing.
    * - R3
      - An up-switch at 80 nA moves IIN from VREFL to an NMOS gate voltage, so the 10 pF sensor gives 40 to 70% of a range-2 event to the mirror, and again at every change. A mirror woken from zero takes about 125 us, so the first range-2 period passes 625 clocks and the down rule fires at once.
      - serious
@@ -51,7 +51,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - After a fast step to 400 nA, range-1 events still in the synchroniser leave after RANGE has changed and are scaled by 100.
      - minor
      - RANGE names the range in which each reported event was integrated.
-     - ``tests/rtl/ctrl_tb.sv`` (step to 400 nA, and events around the edges of the down, up and overrange rules and changes of FORCE and FRANGE, each reported event checked against its range).
+     - ``tests/rtl/ctrl_tb.sv`` (step to 400 nA, and events around the edges of the down, up and overrange rules and changes of FORCE and FRANGE, each reported event checked against its range), and the ``logic`` bench, which compares the RANGE tag of every reported event with the model's.
    * - R9
      - The claim that OUT does not jump at a range change is untrue.
      - minor
@@ -145,8 +145,8 @@ The plan was reviewed before design work by reviewers who had no part in it. The
    * - R27
      - At 20 uA in range 2 the converter still converts, so the EV-high rule never fires and OVR is never set.
      - minor
-     - OVR also set while range-2 periods are at most 3 clocks. Not built yet.
-     - ``ovr`` bench (prints ovr_seen); logic bench (open item ``logic``).
+     - OVR also set by two range-2 periods in a row of at most 3 clocks, and cleared by two longer ones or a range change (document Controller, section Overrange).
+     - ``ovr`` bench: ovr_seen = 1 at 20 uA and overrange_recovery 7.19% at tt (dev run, extracted core1). Controller testbench cases, and the ``logic`` bench (row logic_bench).
    * - R28
      - With FORCE low and the clock running, the first cut cycles between the ranges after a down-switch, because IIN sits at 1.27 V in range 2 and closing T1 dumps the sensor's surplus charge onto C1.
      - serious
