@@ -52,7 +52,7 @@ Overrange
 
 EV that stays high means that OUT did not return to the start level, for example after a reset held with current flowing or with an input above range 2. The overrange detector acts on the sixth rising edge after EV rises. In range 1 it switches up at once, which moves OUT to the range-2 start level. In range 2 it sets OVR and raises RESTORE for one clock, and drv precharges the active capacitor and swaps it back in. While EV stays high RESTORE repeats every fourth clock. In a range forced to 1, where no up-switch is allowed, the detector raises RESTORE without setting OVR.
 
-Above about 13 uA the converter still converts in range 2 (an event every 500 ns at 20 uA), and EV clears 20 to 30 ns after each crossing, so the detector above never acts. The fast rule therefore sets OVR from the event count. Range-2 periods are stamped in clocks as the up rule stamps range-1 periods, events seen in one clock giving periods of zero, and OVR is set on the edge that takes in the second of two periods in a row of at most 3 clocks. The time from a range change to the first range-2 event is not a period. With a steady input the rule fires above 11.4 uA, where the mean period is below 3.5 clocks, and at the third event above 13.3 uA. A single period of 3 clocks is not enough, because a 4-clock period read against the clock comes out as 3 now and then when the converter runs about 1% fast at 10 uA. The fast rule raises no RESTORE, since the loop is still working.
+Above about 13 uA the converter still converts in range 2 (an event every 500 ns at 20 uA), and EV clears 20 to 30 ns after each crossing, so the detector above never acts. The fast rule therefore sets OVR from the event count. Range-2 periods are stamped in clocks as the up rule stamps range-1 periods, events seen in one clock giving periods of zero, and OVR is set on the edge that takes in the second of two periods in a row of at most 3 clocks. The time from a range change to the first range-2 event is not a period. With a steady input the rule fires once the mean period is below 3.5 clocks (875 ns, or 11.4 uA with events of exactly 10 pC), and at the third range-2 event once every period is below 3 clocks (13.3 uA). A single period of 3 clocks is not enough, because a 4-clock period read against the clock comes out as 3 now and then when the converter runs about 1% fast at 10 uA. The fast rule raises no RESTORE, since the loop is still working.
 
 OVR clears once two range-2 periods in a row have each lasted more than 3 clocks and the EV level is low again, one edge after the event that ends the second is taken in. A period that ends with a stuck event counts as one of the two, so after a stuck event and a restore the second normal event clears OVR. OVR also clears at every range change, the down-switch and a change of FRANGE included, so it is never set in range 1. An event that sticks again keeps OVR set throughout, because the detector sets OVR again before the EV level falls.
 
