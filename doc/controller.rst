@@ -54,7 +54,7 @@ EV that stays high means that OUT did not return to the start level, for example
 
 Above about 13 uA the converter still converts in range 2 (an event every 500 ns at 20 uA), and EV clears 20 to 30 ns after each crossing, so the detector above never acts. The fast rule therefore sets OVR from the event count. Range-2 periods are stamped in clocks as the up rule stamps range-1 periods, events seen in one clock giving periods of zero, and OVR is set on the edge that takes in the second of two periods in a row of at most 3 clocks. The time from a range change to the first range-2 event is not a period. With a steady input the rule fires once the mean period is below 3.5 clocks (875 ns, or 11.4 uA with events of exactly 10 pC), and at the third range-2 event once every period is below 3 clocks (13.3 uA). A single period of 3 clocks is not enough, because a 4-clock period read against the clock comes out as 3 now and then when the converter runs about 1% fast at 10 uA. The fast rule raises no RESTORE, since the loop is still working.
 
-OVR clears once two range-2 periods in a row have each lasted more than 3 clocks and the EV level is low again, one edge after the event that ends the second is taken in. A period that ends with a stuck event counts as one of the two, so after a stuck event and a restore the second normal event clears OVR. OVR also clears at every range change, the down-switch and a change of FRANGE included, so it is never set in range 1. An event that sticks again keeps OVR set throughout, because the detector sets OVR again before the EV level falls.
+OVR clears once two range-2 periods in a row have each lasted more than 3 clocks and the EV level is low again, one edge after the event that ends the second is taken in. Periods run from event to event whatever the EV level, so the period that ends with a stuck event and the one that begins with it both count, and after a stuck event that ended a normal period the next event clears OVR. OVR also clears at every range change, the down-switch and a change of FRANGE included, so it is never set in range 1. An event that sticks again keeps OVR set throughout, because the detector sets OVR again before the EV level falls.
 
 In the ovr bench (20 uA in a forced range 2, then 5 uA from 26 us) OVR rose at 22.50 us, 1.7 us after the first event after the release, and fell at 31.50 us, after two periods of about 2 us at 5 uA. That is a ``signoff sim signoff/orcif.toml ovr --corner tt`` run of 2026-12-23 on commit 8064e58, with the extracted core1 and the schematic of every other block. The same run gave overrange_recovery 7.19%.
 
