@@ -27,9 +27,14 @@ FIT = {1: "10n", 2: "1u"}
 SETTLE = {1: 0.0, 2: 5e-6}
 
 
+# S and IIN settle for about 3 us after a release, so no ramp window opens before then
+RAMP_SETTLE = 3e-6
+
+
 def ramp_window(current):
-    # OUT 0.1 V to 0.3 V below its start level at the nominal slope, the same span at every current
-    return 0.1 * C1 / current, 0.3 * C1 / current
+    # a 0.2 V span of OUT at the nominal slope, from 0.1 V below its start level or 3 us, whichever is later
+    start = max(RAMP_SETTLE, 0.1 * C1 / current)
+    return start, start + 0.2 * C1 / current
 
 
 def readings(data, segments, threshold):

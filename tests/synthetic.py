@@ -8,7 +8,8 @@ MIRROR = {1: 1.0, 2: 0.1}
 
 
 class Segment:
-    def __init__(self, current, number, duration, charge=None, ramp=1.0, widths=None, kick=0.0):
+    def __init__(self, current, number, duration, charge=None, ramp=1.0, widths=None, kick=0.0,
+                 kick_time=0.3e-6):
         self.current = current
         self.number = number
         self.duration = duration
@@ -18,6 +19,7 @@ class Segment:
         self.widths = widths
         # OUT moves by kick over about a microsecond after the release, as the sensor settles
         self.kick = kick
+        self.kick_time = kick_time
 
 
 def event_times(segment, release):
@@ -80,7 +82,7 @@ def converter(segments, vdd=3.3, vddd=1.2, step=100e-9, first_fall=3e-6, hold=1e
         sign = -1.0 if segment.number == 1 else 1.0
         out = start_level + sign * rate * (time - last)
         if last == release:
-            out += sign * segment.kick * (1.0 - math.exp(-(time - release) / 0.3e-6))
+            out += sign * segment.kick * (1.0 - math.exp(-(time - release) / segment.kick_time))
         return 1.0, out, level
 
     names = ["time", "v(xdut.ev)", "v(xdut.out)", "v(rst_n)", "v(xdut.xflag)"] + list(extra or {})

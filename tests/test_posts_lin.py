@@ -1,6 +1,12 @@
+import os
+import sys
+
 import posts
 import synthetic
 from synthetic import Segment
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "bench"))
+import evmeas  # noqa: E402
 
 # durations of bench/lin.sp after each release
 DURATIONS = [4.7e-6, 12.5e-6, 37.5e-6, 11.5e-6, 32e-6, 380e-6, 135e-6, 47e-6, 20e-6, 10e-6]
@@ -58,6 +64,27 @@ def test_ramp_scaled_by_periods(tmp_path):
     assert abs(figures["err_1n_pct"]) < 0.02
     assert abs(figures["err_30n_pct"] - 2.0) < 0.02
     assert abs(figures["ramp_scale_v"] - 0.99 * 1.02) < 1e-4
+
+
+def test_reference_ramp_read_after_settling(tmp_path):
+    # OUT of the 10 nA reference settles by 28 mV with a 0.6 us time constant after its release,
+    # which moves the slope from 1 to 3 us by about 2 %; the ramp points must not follow it
+    segments = sweep()
+    segments[2] = Segment(CURRENTS[2], 1, DURATIONS[2], ramp=0.99, kick=0.028, kick_time=0.6e-6)
+    names, rows = synthetic.converter(segments)
+    synthetic.write(tmp_path / "lin.dat", names, rows)
+
+    time = [row[0] for row in rows]
+    out = [row[2] for row in rows]
+    release = 3e-6 + 1e-6 + sum(DURATIONS[:2]) + 2e-6
+    early = -evmeas.slope(time, out, release + 1e-6, release + 3e-6)
+    assert abs(early / (0.99 * 0.1e6) - 1.02) < 0.003
+
+    code, figures = run(tmp_path)
+    assert code == 0
+    assert abs(figures["err_1n_pct"]) < 0.2
+    assert abs(figures["err_3n_pct"]) < 0.2
+    assert abs(figures["ramp_scale_v"] - 0.99) < 0.002
 
 
 def test_worst_in_either_range_and_sign(tmp_path):
