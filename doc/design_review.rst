@@ -162,3 +162,8 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - serious
      - lin counts range-2 periods from 5 us after a release. A mirror unit (IN/40) through 63 kOhm from VREFH lowers the range-2 threshold in proportion to the input, taking back two thirds of the settled terms (note Range-2 top point after a reset).
      - ``lin`` bench (rows nonlinearity and top_rate): shortfall 1.14 to 1.37% at the four corners.
+   * - R31
+     - lin read its 10 nA reference ramp 1 to 3 us after a release, while S and IIN still settled, so at ss_hot the 1 nA and 3 nA points read 2.2 to 2.7% high and nonlinearity missed for a bench reason.
+     - serious
+     - Every ramp window of lin, the reference included, opens at least 3 us after the release (note Range-1 ramp reference read while S settles).
+     - ``lin`` bench at every corner (row nonlinearity), and the known-answer test of the ramp reader with a settling transient in ``tests/test_posts_lin.py``.
