@@ -51,14 +51,17 @@ def ramp_rate(params, current):
 
 
 def jitter(params, current, range_number):
-    # an estimate: integrated output noise from .noise over the ramp slope at the crossing;
-    # ngspice has no periodic noise analysis, so the switched circuit's own noise is not in it
+    # an estimate of one crossing's time noise: the OTA's input noise from .noise, times the noise
+    # gain at OUT, over the ramp slope. ngspice has no periodic noise analysis, so the switches'
+    # sampled noise is not in it. In range 1 the sensor sits on S, in range 2 it does not
     if range_number == 1:
+        noise = params.noise_v * (1.0 + params.cs / params.c1)
         slope = (current + params.ileak) / params.c1
     elif range_number == 2:
+        noise = params.noise_v
         slope = current / mirror_ratio(params, current) / params.c2
     else:
         raise ValueError(f"range {range_number!r} is neither 1 nor 2")
     if slope <= 0:
         return math.inf
-    return params.noise_v / slope
+    return noise / slope
