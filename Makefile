@@ -4,7 +4,7 @@ XSCHEM_CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(patsubst %,build/xschem/%.spice,$(XSCHEM_CELLS))
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: all netlist rtl layout sim test signoff autorange crossings floor-mismatch clean
+.PHONY: all netlist rtl layout sim test signoff autorange crossings floor-mismatch sweep rebuild clean
 
 all: netlist rtl layout
 
@@ -60,6 +60,18 @@ crossings: all
 # five mismatch samples of the floor bench at ff_hot, outside CI; result in doc/floor_mismatch.rst
 floor-mismatch: all
 	signoff sim signoff/orcif.toml floor --samples 5 --corner ff_hot -j 2 --out build/floor_mismatch
+
+# the model with parameters from one extraction at tt (the model bench), outside CI; results in
+# the model document
+MODEL_PARAMS := build/model_tt/spec/model/tt/params.json
+$(MODEL_PARAMS): | all
+	signoff sim signoff/orcif.toml model --corner tt --out build/model_tt
+
+sweep: $(MODEL_PARAMS)
+	set -o pipefail; $(PYTHON) -m model.sweep $(MODEL_PARAMS) | tee build/sweep.txt
+
+rebuild: $(MODEL_PARAMS)
+	set -o pipefail; $(PYTHON) -m model.rebuild $(MODEL_PARAMS) | tee build/rebuild.txt
 
 clean:
 	rm -rf build

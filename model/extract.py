@@ -233,3 +233,36 @@ def report_parameters(params):
         ("jitter_est_10n_ns", converter.jitter(params, 10e-9, 1) * 1e9),
         ("jitter_est_1u_ns", converter.jitter(params, 1e-6, 2) * 1e9),
     ]
+
+
+def range2_ramp_capacitance(data, segment, mirror_ratio):
+    # OUT rises while the mirror output charges C2, so C2 is that current over the slope
+    time = evmeas.column(data, "time")
+    out = evmeas.column(data, "v(xdut.out)")
+    event = evmeas.column(data, "v(xdut.ev)")
+    vdd = evmeas.environment("SIGNOFF_VDD")
+    start, stop = segment.start + segment.settle, segment.start + segment.length
+    if evmeas.rising_edges(time, event, vdd / 2, segment.start, stop):
+        raise ExtractionError("an event falls inside the range-2 ramp")
+    try:
+        slope = evmeas.slope(time, out, start, stop)
+    except evmeas.MeasureError as error:
+        raise ExtractionError(f"range-2 ramp: {error}")
+    if slope <= 0:
+        raise ExtractionError(f"range-2 ramp falls ({slope:.4g} V/s)")
+    return segment.current / mirror_ratio / slope
+
+
+def gain_parameters(blocks, data, charge1, ramp2, corner):
+    # range 1 from its events (charge per event and break delay), range 2 from the C2 ramp; the
+    # ramp holds no injection, so qinj2 stays 0, and no dark ramp is run, so Ileak stays 0
+    tbreak = sum(break_delay(data, charge1)) / len(break_delay(data, charge1))
+    probe = Params(c1=blocks["c1"], c2=blocks["c2"], mirror=blocks["mirror"], tbreak=tbreak,
+                   gm1=blocks["gm1"], qinj1=0.0, qinj2=0.0, ileak=0.0, a0=blocks["a0"], cs=SENSOR,
+                   swing=SWING, noise_v=blocks["noise_v"], corner=corner,
+                   source="block runs, a range-1 segment and a range-2 ramp of the hyst bench")
+    q1 = charge1.current * (segment_period(data, charge1) - tbreak)
+    probe.qinj1 = q1 - converter.charge_range1(probe)
+    probe.c2 = range2_ramp_capacitance(data, ramp2, converter.mirror_ratio(probe, ramp2.current))
+    probe.check()
+    return probe
