@@ -75,7 +75,7 @@ def run(name, template, fields=None):
                               stderr=subprocess.STDOUT)
     output = log.read_text(errors="replace")
     problems = [line for line in output.split("\n")
-                if re.match(r"\s*(error|fatal)\b", line, re.I) or "timestep too small" in line
+                if re.match(r"\s*(error|fatal)\b", line, re.I) or "timestep too small" in line.lower()
                 or re.search(r"measure\s+\S+\s+failed|simulation interrupted|singular matrix", line, re.I)]
     if done.returncode != 0 or problems:
         reason = problems[0] if problems else f"exit code {done.returncode}"

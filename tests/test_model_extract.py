@@ -152,3 +152,45 @@ def test_garbled_simulation_output_fails():
         extract.read_segments(os.path.join(CASES, "model_conv_garbled.dat"), segments)
     with pytest.raises(ExtractionError):
         extract.read_segments(os.path.join(CASES, "absent.dat"), segments)
+
+
+def fake_ngspice(tmp_path, monkeypatch, text, code=0):
+    tool = tmp_path / "tools"
+    tool.mkdir()
+    script = tool / "ngspice"
+    script.write_text(f"#!/bin/sh\ncat <<'END'\n{text}\nEND\nexit {code}\n")
+    script.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tool}:{os.environ['PATH']}")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    template = tmp_path / "deck.sp"
+    template.write_text("title\nr1 a 0 1k\n.control\nop\n.endc\n")
+    return template
+
+
+def test_run_reads_its_cpu_time(tmp_path, monkeypatch):
+    template = fake_ngspice(tmp_path, monkeypatch, "x = 1\nngspice cpu seconds: 00:01:05")
+    folder, output, cpu = spice.run("blocks", template)
+    assert cpu == 65 and (folder / "run.sp").exists()
+
+
+@pytest.mark.parametrize("text, code", [
+    ("Error: no such vector v(out)\nngspice cpu seconds: 00:00:01", 0),
+    ("doAnalyses: TRAN:  Timestep too small\nngspice cpu seconds: 00:00:01", 0),
+    ("x = 1", 0),
+    ("x = 1\nngspice cpu seconds: 00:00:01", 1),
+])
+def test_run_fails_on_a_broken_simulation(tmp_path, monkeypatch, text, code):
+    template = fake_ngspice(tmp_path, monkeypatch, text, code)
+    with pytest.raises(spice.SimulationError):
+        spice.run("blocks", template)
+
+
+def test_deck_needs_every_field(tmp_path, monkeypatch):
+    template = fake_ngspice(tmp_path, monkeypatch, "")
+    template.write_text("title\nisen a 0 pwl(@CURRENT@)\n")
+    with pytest.raises(spice.SimulationError, match="CURRENT"):
+        spice.deck(template, tmp_path)
+    with pytest.raises(spice.SimulationError):
+        spice.deck(tmp_path / "absent.sp", tmp_path)
