@@ -6,15 +6,14 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from model import converter, extract, hysteresis, spice  # noqa: E402
 from model.extract import Segment  # noqa: E402
 
-# range 1: one period near the up-switch current after the release, for its charge per event
-# and break delay. Range 2: the C2 ramp at 0.15 uA before the first event, since range-2 events
-# after a release cost most of the CPU time. After the release the sensor gives back the charge
-# of the reset and the ramp runs up to 16% fast, settling by half every 2 us (0.5 uA at tt), so
-# the window starts 25 us after the release. It ends at 37 us, clear of the first event (near
-# 67 us, and 53 us with a mirror ratio of 8)
+# one period in each range, after a reset release, for the charge per event and the break
+# delay: near the up-switch current in range 1, and at 1 uA in range 2 from the first event
+# at least 5 us after the release, when the regulated common gate has settled. A C2 ramp at
+# 0.15 uA before the first event would save two events, but at ss_cold the cg had not woken
+# 12 us after the release and the ramp still read C2 32% high at 37 us
 SCHEDULE = [
     Segment("q1", 80e-9, 1, 3.2e-6, "charge"),
-    Segment("ramp2", 0.15e-6, 2, 37e-6, "ramp", settle=25e-6),
+    Segment("q2", 1e-6, 2, 27.5e-6, "charge", settle=5e-6),
 ]
 
 
@@ -22,7 +21,8 @@ def main():
     corner = spice.environment("SIGNOFF_CORNER")
     blocks, cpu_blocks = extract.run_blocks()
     data, cpu_segments = extract.run_segments("segments", SCHEDULE)
-    params = extract.gain_parameters(blocks, data, SCHEDULE[0], SCHEDULE[1], corner)
+    params = extract.parameters(blocks, data, SCHEDULE[0], SCHEDULE[1], corner,
+                                "block runs and converter segments of the hyst bench")
     params.save(os.path.join(spice.environment("SIGNOFF_DIR"), "params.json"))
 
     up, down = hysteresis.thresholds(params)
@@ -36,7 +36,8 @@ def main():
         ("down_na_high", max(down) * 1e9),
         ("c1_ff", params.c1 * 1e15),
         ("qinj1_fc", params.qinj1 * 1e15),
-        ("c2_ramp_pf", params.c2 * 1e12),
+        ("c2_pf", params.c2 * 1e12),
+        ("qinj2_fc", params.qinj2 * 1e15),
         ("tbreak_ns", params.tbreak * 1e9),
         ("k_64n", converter.mirror_ratio(params, 64e-9)),
         ("k_80n", converter.mirror_ratio(params, 80e-9)),

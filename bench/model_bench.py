@@ -45,7 +45,8 @@ def main():
     blocks, cpu_blocks = extract.run_blocks()
     data, cpu_segments = extract.run_segments("segments", SCHEDULE)
     roles = {segment.name: segment for segment in SCHEDULE}
-    params = extract.parameters(blocks, data, roles["q1"], roles["q2"], roles["dark"], corner)
+    params = extract.parameters(blocks, data, roles["q1"], roles["q2"], corner,
+                                "block runs and converter segments of the model bench", roles["dark"])
     params.save(os.path.join(spice.environment("SIGNOFF_DIR"), "params.json"))
 
     errors = compare(params, data, SCHEDULE)

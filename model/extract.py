@@ -194,17 +194,17 @@ def dark_leakage(data, segment, c1, a0):
     return -c1 * slope / (1 - (1 + SENSOR / c1) / a0)
 
 
-def parameters(blocks, data, charge1, charge2, dark, corner):
+def parameters(blocks, data, charge1, charge2, corner, source, dark=None):
     # tbreak is the mean of both ranges' events; the charge per event of each range then
-    # follows from its period, and qinj is what it holds beyond C x 1 V
-    ileak = dark_leakage(data, dark, blocks["c1"], blocks["a0"])
+    # follows from its period, and qinj is what it holds beyond C x 1 V. Without a dark ramp
+    # Ileak stays 0
+    ileak = dark_leakage(data, dark, blocks["c1"], blocks["a0"]) if dark else 0.0
     delays = break_delay(data, charge1) + break_delay(data, charge2)
     tbreak = sum(delays) / len(delays)
 
     probe = Params(c1=blocks["c1"], c2=blocks["c2"], mirror=blocks["mirror"], tbreak=tbreak,
                    gm1=blocks["gm1"], qinj1=0.0, qinj2=0.0, ileak=ileak, a0=blocks["a0"], cs=SENSOR,
-                   swing=SWING, noise_v=blocks["noise_v"], corner=corner,
-                   source="block runs and converter segments of the model bench")
+                   swing=SWING, noise_v=blocks["noise_v"], corner=corner, source=source)
     period1 = segment_period(data, charge1)
     period2 = segment_period(data, charge2)
     q1 = (charge1.current + ileak) * (period1 - tbreak)
@@ -234,35 +234,3 @@ def report_parameters(params):
         ("jitter_est_1u_ns", converter.jitter(params, 1e-6, 2) * 1e9),
     ]
 
-
-def range2_ramp_capacitance(data, segment, mirror_ratio):
-    # OUT rises while the mirror output charges C2, so C2 is that current over the slope
-    time = evmeas.column(data, "time")
-    out = evmeas.column(data, "v(xdut.out)")
-    event = evmeas.column(data, "v(xdut.ev)")
-    vdd = evmeas.environment("SIGNOFF_VDD")
-    start, stop = segment.start + segment.settle, segment.start + segment.length
-    if evmeas.rising_edges(time, event, vdd / 2, segment.start, stop):
-        raise ExtractionError("an event falls inside the range-2 ramp")
-    try:
-        slope = evmeas.slope(time, out, start, stop)
-    except evmeas.MeasureError as error:
-        raise ExtractionError(f"range-2 ramp: {error}")
-    if slope <= 0:
-        raise ExtractionError(f"range-2 ramp falls ({slope:.4g} V/s)")
-    return segment.current / mirror_ratio / slope
-
-
-def gain_parameters(blocks, data, charge1, ramp2, corner):
-    # range 1 from its events (charge per event and break delay), range 2 from the C2 ramp; the
-    # ramp holds no injection, so qinj2 stays 0, and no dark ramp is run, so Ileak stays 0
-    tbreak = sum(break_delay(data, charge1)) / len(break_delay(data, charge1))
-    probe = Params(c1=blocks["c1"], c2=blocks["c2"], mirror=blocks["mirror"], tbreak=tbreak,
-                   gm1=blocks["gm1"], qinj1=0.0, qinj2=0.0, ileak=0.0, a0=blocks["a0"], cs=SENSOR,
-                   swing=SWING, noise_v=blocks["noise_v"], corner=corner,
-                   source="block runs, a range-1 segment and a range-2 ramp of the hyst bench")
-    q1 = charge1.current * (segment_period(data, charge1) - tbreak)
-    probe.qinj1 = q1 - converter.charge_range1(probe)
-    probe.c2 = range2_ramp_capacitance(data, ramp2, converter.mirror_ratio(probe, ramp2.current))
-    probe.check()
-    return probe

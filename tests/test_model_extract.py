@@ -78,14 +78,6 @@ def test_dark_leakage_takes_out_the_finite_gain():
     assert extract.dark_leakage(ramp(-100.0), segment, 100e-15, 1e4) == pytest.approx(10e-12 / 0.9899, rel=1e-6)
 
 
-def test_range2_ramp_capacitance():
-    # 0.5 uA through 10:1 is 50 nA; 0.05 V/us gives 1 pF
-    segment = Segment("ramp2", 0.5e-6, 2, 16e-6, "ramp", settle=6e-6)
-    assert extract.range2_ramp_capacitance(ramp(0.05e6), segment, 10.0) == pytest.approx(1e-12, rel=1e-6)
-    with pytest.raises(ExtractionError):
-        extract.range2_ramp_capacitance(ramp(-0.05e6), segment, 10.0)
-
-
 def block_values(**changes):
     found = {}
     for n, current in enumerate(extract.MIRROR_CURRENTS):
