@@ -53,6 +53,10 @@ foreach current $currents
   let n = n + 1
 end
 
+* the bias must have started in the operating point
+let bias_idisc = abs(i(vidisc))
+print bias_idisc
+
 * OTA: output with the input driven and the held output still, then the reverse
 ac lin 1 1 1
 let ota_from_input = abs(v(out))

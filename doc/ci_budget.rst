@@ -88,6 +88,16 @@ Each long deck was run once at tt with a 20 ns maximum step and once at the chos
      - 2.4499, 2.4499, 0.3418
      - 200 ns: 2.4501, 2.4501, 0.3416
      - 156 / 115
+   * - model, converter segments (126.7 us)
+     - err_pct; err_30n_pct, err_10u_pct
+     - 0.3289; 0.2106, -0.2106
+     - 200 ns: 0.3285; 0.2044, -0.2140
+     - 477 / 452
+   * - hyst, converter segments (51.9 us)
+     - hyst_pct, narrowest and widest band
+     - 17.24, 18.39
+     - 200 ns: 17.25, 18.31
+     - 148 / 130
 
 ovr keeps the 20 ns step: its 4 MHz clock already sets a breakpoint every 125 ns, and the longer step saved nothing. disc, loop and startup are short and keep their own steps. Every chosen step moved its figures by less than 0.01 points (0.05 points for the 10 pA reading at 70 C), far inside the resolution the rows need.
 
@@ -160,3 +170,26 @@ One clean-clone run of ``.ci/run`` on this machine (8 cores, 2026-12-23, commit 
 A second clean-clone run, of commit e61e8bb (which adds 5 fF of wire load on vth and changes tests and documents only), gave the same figures to three digits but spent 14,273 CPU seconds, its longest run 634 s (lin); every bench took about 30% longer, so the machine itself ran slower during that run. The whole of ``.ci/run`` took about 35 minutes.
 
 The total of the first run misses the budget by 804 s, and on a machine with 2 cores that runs 1.5 times slower it would take about 135 minutes. The largest single step up came from the loop bench, whose operating point now needs up to 1,000 Newton iterations per gmin step (note Loop operating point), and from the charge tolerance. The windows of ratio (101 us) and lin (731.5 us) changed after the step comparisons above and were not compared again at a 20 ns step. The budget is listed in ``signoff/pending`` until it is met, for example by a discriminator output stage that lets the decks go back to the default charge tolerance, or by an operating point for the loop bench that needs no long gmin stepping.
+
+Model benches
+-------------
+
+The model and hyst benches are command benches, each with a block run of a few seconds and one converter run (document Behavioural model). Their 20 ns comparisons above were plain ngspice runs of the converter deck that the tt run generated, with only the step changed, and the figures were computed by the benches' own extraction (2026-12-23, commit 7fb0e0b). The converter runs are set by their events, about a thousand accepted points each, so the longer step saves little. CPU seconds of the dev runs (block run + converter run):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt
+     - ss_cold
+     - ff_hot
+   * - model
+     - 9 + 452 and 10 + 511
+     - 20 + 488
+     - 13 + 469
+   * - hyst
+     - 11 + 130
+     - 17 + 132
+     - 7 + 112
+
+At four corners, with the mirror fault's reruns of hyst at four corners, they add about 2,000 s and 1,100 s to CI.

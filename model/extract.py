@@ -1,8 +1,5 @@
-import math
-import os
 import sys
 from dataclasses import dataclass
-from pathlib import Path
 
 from model import converter, spice
 from model.params import Params
@@ -78,7 +75,7 @@ def run_blocks():
     fields = {"MIRROR_CURRENTS": " ".join(f"{current:g}" for current in MIRROR_CURRENTS)}
     _, output, cpu = spice.run("blocks", BLOCKS, fields)
     names = [f"mirror_{kind}_{n}" for n in range(len(MIRROR_CURRENTS)) for kind in ("in", "out")]
-    names += ["ota_from_input", "ota_from_output", "cap_c1", "cap_c2", "inoise_total"]
+    names += ["bias_idisc", "ota_from_input", "ota_from_output", "cap_c1", "cap_c2", "inoise_total"]
     return read_blocks(spice.values(output, names)), cpu
 
 
@@ -86,6 +83,8 @@ def read_blocks(found):
     # the OTA output is held through 1 MOhm: with the input driven it reads Gm1 (R || Rout), with
     # the hold source driven it reads Rout / (R + Rout)
     hold = 1e6
+    if not found["bias_idisc"] > 1e-7:
+        raise ExtractionError(f"the bias gives {found['bias_idisc']:.3g} A to the discriminator: it has not started")
     share = found["ota_from_output"]
     if not 0 < share < 1:
         raise ExtractionError(f"OTA output share {share} is not between 0 and 1")

@@ -87,7 +87,7 @@ def block_values(**changes):
     rout = 100e6
     found["ota_from_input"] = 150e-6 / (1 / 1e6 + 1 / rout)
     found["ota_from_output"] = rout / (1e6 + rout)
-    found.update(cap_c1=100e-15, cap_c2=1e-12, inoise_total=30e-6)
+    found.update(cap_c1=100e-15, cap_c2=1e-12, inoise_total=30e-6, bias_idisc=4e-6)
     found.update(changes)
     return found
 
@@ -106,6 +106,8 @@ def test_blocks_fail_on_bad_values():
         extract.read_blocks(block_values(mirror_out_3=0.0))
     with pytest.raises(ExtractionError):
         extract.read_blocks(block_values(cap_c2=-1e-12))
+    with pytest.raises(ExtractionError, match="not started"):
+        extract.read_blocks(block_values(bias_idisc=1e-12))
 
 
 def test_schedule_places_resets_at_range_changes():

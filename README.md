@@ -62,6 +62,7 @@ CPU time of the ngspice runs in that CI run (single-threaded, on this machine, p
 | range-2 threshold network (mirror unit MCMP, 63 kOhm and 1 pF on vth, described in the note Range-2 top point after a reset) | xschem and SPICE | `xschem/mirror.sch`, `spice/orcif.spice` |
 | core1 layout | Magic Tcl | `layout/core1.tcl`, described in `doc/core1_layout.rst`, judged by `signoff/core1.toml` |
 | ctrl | SystemVerilog | `rtl/ctrl.sv`, described in `doc/controller.rst` |
+| model | Python | `model/`, described in `doc/model.rst`, judged by the model and hyst benches |
 
 The controller runs inside the transistor benches as ngspice d_cosim under Icarus (`spice/ctrl_cosim.spice`), with bridges only at the VDDD boundary. Everything on VDDA is transistors.
 
@@ -78,6 +79,8 @@ The project needs these tools on the PATH: xschem, ngspice 45 (with its XSPICE c
 | `make autorange` | the two auto-ranging runs with the clock running, outside CI (`doc/autoranging.rst`) |
 | `make crossings` | disc, startup, loop and conv at the crossing corners, outside CI (`doc/crossings.rst`) |
 | `make floor-mismatch` | five mismatch samples of the floor bench at ff_hot, outside CI (`doc/floor_mismatch.rst`) |
+| `make sweep` | the model's six-decade sweep with the controller's rules, on parameters from the model bench at tt, outside CI (`doc/model.rst`) |
+| `make rebuild` | the model's exponential current rebuilt from its event train, on the same parameters, outside CI (`doc/model.rst`) |
 | `bash .ci/run` | what CI runs: installs, builds, `make test`, then `signoff run` on each configuration, the pending list and each bench run's CPU time |
 
 ## Open items
