@@ -68,7 +68,7 @@ qinj therefore holds everything that an event carries beyond C x 1 V: the switch
 Model bench
 -----------
 
-The converter segments run the whole converter from reset with the range forced and the clock stopped, range 1 first and then range 2 after a reset pulse, in which the current and FRANGE change. Inside a range the current steps with no reset. Each compared point is read from two periods after the first event that follows its step (one discarded event and two measured ones), and the range-2 points after a settling time of 2 to 5 us, because the regulated common gate moves after every step. The five points (80 nA, 30 nA, 2 uA, 3 uA, 10 uA) are not the currents at which the charge per event was taken. ``err_pct`` is the worst |model rate / transistor rate - 1| over the five (row model_agreement).
+The converter segments run the whole converter from reset with the range forced and the clock stopped, range 1 first and then range 2 after a reset pulse, in which the current and FRANGE change. Inside a range the current steps with no reset. Each compared point is read from the two periods after the first event that follows its start (one discarded event and two measured ones). The start is the release or the step itself in range 1 (1 us after a step), and in range 2 lies 2 or 3 us after a step and 5 us after the release, because the regulated common gate moves after every step. The five points (80 nA, 30 nA, 2 uA, 3 uA, 10 uA) are not the currents at which the charge per event was taken (50 nA and 1 uA). ``err_pct`` is the worst |model rate / transistor rate - 1| over the five (row model_agreement).
 
 Results of ``signoff sim signoff/orcif.toml model --corner CORNER`` (dev runs on 2026-12-23 with the bench as committed in 3fe171e, whose schedule and measurements have not changed since; schematic leaves and extracted core1; ss_hot was not run):
 
@@ -199,7 +199,7 @@ Results of ``signoff sim signoff/orcif.toml hyst --corner CORNER`` (dev runs on 
 
 The up-switch lies near 77 nA rather than 80 nA because the controller counts the four periods on the synchronised event count, to within one clock.
 
-The planted fault ``tests/faults/mirror_fifth_output.patch`` draws the mirror's output bus one unit wide (five output units, a ratio of 8). A copy of the project with the patch applied, rebuilt by ``make netlist``, gave a down-switch at 51.3 nA, k = 8.10 at 64 nA from the mirror run, and hyst_pct of 33.36 to 34.21% (``signoff sim signoff/orcif.toml hyst --corner tt``, dev run on 2026-12-23, commit 7fb0e0b with the patch) at tt in the hyst bench, outside the 10 to 30% of the row.
+The planted fault ``tests/faults/mirror_fifth_output.patch`` draws the mirror's output bus one unit wide (five output units, a ratio of 8). In a copy of the project with the patch applied and rebuilt by ``make netlist``, the hyst bench at tt read k = 8.10 at 64 nA from its mirror run, a down-switch at 51.3 nA and hyst_pct of 33.36 to 34.21%, outside the 10 to 30% of the row (``signoff sim signoff/orcif.toml hyst --corner tt``, dev run on 2026-12-23, commit 7fb0e0b with the patch). changes_inside stayed 0. signoff's own fault run, which reruns the row at every corner, was not made.
 
 Sweep and rebuilt exponential
 -----------------------------
@@ -254,9 +254,9 @@ The sweep takes 21 currents, four a decade from 100 pA to 10 uA, and reads each 
      - 31 to 101 fC
      - 0.003%
 
-The worst reading is -1.28% at 10 uA, where the break delay and the OTA lag shorten each period. The up-switch loses at most one range-1 event (100 fC, 0.01 of a range-2 event). The range-1 jitter estimate is large because the OTA's noise reaches OUT with the noise gain of the 10 pF sensor over 100 fF, integrated up to 1 MHz, and it is averaged over many periods by any reading.
+The worst reading is -1.28% at 10 uA, where the break delay and the OTA lag lengthen each period. The up-switch loses at most one range-1 event (100 fC, 0.01 of a range-2 event). The range-1 jitter estimate is large because the OTA's noise reaches OUT with the noise gain of the 10 pF sensor over 100 fF, integrated up to 1 MHz, and it is averaged over many periods by any reading.
 
-``make rebuild`` feeds 5 uA x exp(-t / 200 us) for 1.6 ms from reset, through both ranges, and rebuilds the current as a host would from EVT and RANGE: it counts the events of one range until they span at least 50 us, scales the count by that range's fitted charge per event, and drops a span that holds a range change. Each reading is compared with the exact mean of the input over its span. Result on 2026-12-23 (commit 7fb0e0b, the same parameters, from the model): 154 events, an up-switch at 1.85 us and a down-switch at 1026.35 us (7.0 pC of input charge lost there), 14 readings in range 2 and 9 in range 1, rebuild error at most 0.72% (0.72% in range 2, 0.69% in range 1). Most of it is the clock's quantization of the event times (250 ns in a span of 50 us).
+``make rebuild`` feeds 5 uA x exp(-t / 200 us) for 1.6 ms from reset, through both ranges, and rebuilds the current as a host would from EVT and RANGE: it counts the events of one range until they span at least 50 us, scales the count by that range's fitted charge per event, and drops a span that holds a range change. Each reading is compared with the exact mean of the input over its span. Result on 2026-12-23 (commit 7fb0e0b, the same parameters, from the model): 154 events, an up-switch at 1.85 us and a down-switch at 1026.35 us (7.0 pC of input charge lost there), 14 readings in range 2 and 9 in range 1, rebuild error at most 0.72% (0.72% in range 2, 0.69% in range 1). The clock's quantization of the event times accounts for up to 0.5% of it (250 ns in a span of 50 us).
 
 CPU time
 --------
