@@ -181,14 +181,17 @@ The model and hyst benches are command benches, each with a block run of a few s
 
    * - Bench
      - tt
+     - ss_hot
      - ss_cold
      - ff_hot
    * - model
      - 9 + 452 and 10 + 511
+     - 8 + 345
      - 20 + 488
      - 13 + 469
    * - hyst
      - 11 + 130
+     - 8 + 103
      - 17 + 132
      - 7 + 112
 

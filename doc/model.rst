@@ -70,7 +70,7 @@ Model bench
 
 The converter segments run the whole converter from reset with the range forced and the clock stopped, range 1 first and then range 2 after a reset pulse, in which the current and FRANGE change. Inside a range the current steps with no reset. Each compared point is read from the two periods after the first event that follows its start (one discarded event and two measured ones). The start is the release or the step itself in range 1 (1 us after a step), and in range 2 lies 2 or 3 us after a step and 5 us after the release, because the regulated common gate moves after every step. The five points (80 nA, 30 nA, 2 uA, 3 uA, 10 uA) are not the currents at which the charge per event was taken (50 nA and 1 uA). ``err_pct`` is the worst |model rate / transistor rate - 1| over the five (row model_agreement).
 
-Results of ``signoff sim signoff/orcif.toml model --corner CORNER`` (dev runs on 2026-12-23 with the bench as committed in 3fe171e, whose schedule and measurements have not changed since; schematic leaves and extracted core1; ss_hot was not run):
+Results of ``signoff sim signoff/orcif.toml model --corner CORNER`` (dev runs on 2026-12-23 with the bench as committed in 3fe171e, whose schedule and measurements have not changed since, ss_hot with commit ae86efc; schematic leaves and extracted core1):
 
 .. list-table::
    :header-rows: 1
@@ -89,6 +89,13 @@ Results of ``signoff sim signoff/orcif.toml model --corner CORNER`` (dev runs on
      - +0.22%
      - -0.21%
      - 0.33
+   * - ss_hot
+     - -0.82%
+     - -0.07%
+     - +0.00%
+     - +0.46%
+     - -0.09%
+     - 0.82
    * - ss_cold
      - -0.55%
      - -0.04%
@@ -111,54 +118,67 @@ The parameters of the same runs:
 
    * - Parameter
      - tt
+     - ss_hot
      - ss_cold
      - ff_hot
    * - C1 (fF)
      - 99.96
+     - 109.85
      - 109.80
      - 90.12
    * - C2 (pF)
      - 0.9996
+     - 1.0985
      - 1.0980
      - 0.9012
    * - qinj1 (fC)
      - +0.56
+     - +0.98
      - +0.86
      - +0.91
    * - qinj2 (fC)
      - -3.91
+     - -7.06
      - -2.26
      - -6.27
    * - tbreak (ns)
      - 8.59
+     - 8.45
      - 11.32
      - 4.39
    * - Gm1 (uS)
      - 203.9
+     - 168.2
      - 180.3
      - 228.3
    * - A0
      - 11,938
+     - 10,306
      - 12,792
      - 11,164
    * - Ileak (pA)
      - +0.020
+     - -0.246
      - +0.022
      - -0.454
    * - k at 64 nA, 1 uA, 10 uA
      - 9.981, 9.986, 9.994
+     - 9.984, 9.989, 9.995
      - 9.980, 9.986, 9.996
      - 9.980, 9.986, 9.993
    * - OTA input noise, 100 Hz to 1 MHz (uV rms)
      - 34.5
+     - 43.3
      - 30.9
      - 37.9
    * - jitter estimate of one crossing at 10 nA, range 1 (ns)
      - 34.9
+     - 43.8
      - 31.2
      - 38.2
    * - jitter estimate of one crossing at 1 uA, range 2 (ns)
      - 0.34
+     - 0.48
      - 0.34
      - 0.34
 
@@ -171,7 +191,7 @@ The hyst bench (``bench/hyst_bench.py``) runs its own block run and two converte
 
 The model then runs the controller's rules in closed loop at four clock phases (0, 62.5, 125 and 187.5 ns). The up-switch current is found by bisection as the least steady current that leaves range 1 within eight events, and the down-switch current as the greatest that leaves range 2 within three events, range 2 being entered by FORCE for eight clocks. ``hyst_pct`` is printed twice, for the narrowest band ((lowest up - highest down) / lowest up) and the widest (row hysteresis). ``changes_inside`` counts the range changes over 100 events at 0.95 times the lowest up-switch current from range 1 and at 1.05 times the highest down-switch current from range 2, at every phase (row steady_range).
 
-Results of ``signoff sim signoff/orcif.toml hyst --corner CORNER`` (dev runs on 2026-12-23, commit 7fb0e0b; model with gains from the schematic leaves and extracted core1; ss_hot was not run):
+Results of ``signoff sim signoff/orcif.toml hyst --corner CORNER`` (dev runs on 2026-12-23, commit 7fb0e0b, ss_hot with commit ae86efc; model with gains from the schematic leaves and extracted core1):
 
 .. list-table::
    :header-rows: 1
@@ -185,6 +205,11 @@ Results of ``signoff sim signoff/orcif.toml hyst --corner CORNER`` (dev runs on 
      - 76.96 to 77.92
      - 63.66 to 63.68
      - 17.26 to 18.31
+     - 0
+   * - ss_hot
+     - 84.14 to 84.45
+     - 69.79 to 69.81
+     - 17.03 to 17.36
      - 0
    * - ss_cold
      - 84.78 to 85.84
@@ -268,18 +293,22 @@ CPU seconds of ngspice in the runs above, blocks run and converter segments, sin
 
    * - Bench
      - tt
+     - ss_hot
      - ss_cold
      - ff_hot
    * - model
      - 10 + 511 (9 + 452 in ``build/model_tt``)
+     - 8 + 345
      - 20 + 488
      - 13 + 469
    * - hyst
      - 11 + 130
+     - 8 + 103
      - 17 + 132
      - 7 + 112
    * - hyst with the mirror fault
      - 6 + 144
+     -
      -
      -
 
