@@ -40,7 +40,7 @@ The figures come from one run of `.ci/run` on a clean clone with an empty HOME o
 | controller_rules (own row) | 0 | 0 | | | | met |
 | core1_disc_delay (core1.toml) | 10 ns at ss_hot | | 9.83 ns | | | met |
 
-The charge errors of about 10% at ss_hot, ss_cold and ff_hot follow the MIM capacitor corners, which move C1 and C2 together. The nonlinearity miss at ss_hot is the range-1 ramp reading at 1 nA and 3 nA; every range-2 point is within 1.4% at every corner. The hysteresis, steady_range, model_agreement, logic and flow rows wait for the Python model, the logic bench and the flow. The planted start-up fault was caught by the bias_startup row, and the layout fault of core1 by LVS.
+The charge errors of about 10% at ss_hot, ss_cold and ff_hot follow the MIM capacitor corners, which move C1 and C2 together. The nonlinearity miss at ss_hot is the range-1 ramp reading at 1 nA and 3 nA; every range-2 point is within 1.4% at every corner. The hysteresis, steady_range and model_agreement rows come from the model and hyst benches, which were added after that run and met their rows at all four corners in dev runs (document Behavioural model). The logic and flow rows were not part of that run. The planted start-up fault was caught by the bias_startup row, and the layout fault of core1 by LVS.
 
 CPU time of the ngspice runs in that CI run (single-threaded, on this machine, per run): lin 476 to 563 s, ratio 124 to 140 s a sample, loop 191 to 421 s, ovr 246 to 294 s, iin 185 to 215 s, floor 171 and 235 s, rsthold 133 to 151 s, frange 130 to 154 s, conv 130 to 146 s, pwrup 118 to 133 s, supply 138 s, disc 36 s, startup 17 to 19 s and the fault's four startup reruns 17 to 18 s; 10,804 s in all, above the budget of 10,000 s (open in `signoff/pending`), the longest run 563 s. The whole `.ci/run` took about 27 minutes on 8 cores. How the windows, steps and tolerances were chosen is in the note CI budget.
 
