@@ -8,12 +8,13 @@ from model.extract import Segment  # noqa: E402
 
 # one period in each range, after a reset release, for the charge per event and the break
 # delay: near the up-switch current in range 1, and at 1 uA in range 2 from the first event
-# at least 5 us after the release, when the regulated common gate has settled. A C2 ramp at
+# at least 5 us after the release, when the regulated common gate has settled (at ss_cold the
+# first range-2 event came 15.8 us after the release, the second 26.8 us). A C2 ramp at
 # 0.15 uA before the first event would save two events, but at ss_cold the cg had not woken
 # 12 us after the release and the ramp still read C2 32% high at 37 us
 SCHEDULE = [
-    Segment("q1", 80e-9, 1, 3.2e-6, "charge"),
-    Segment("q2", 1e-6, 2, 27.5e-6, "charge", settle=5e-6),
+    Segment("q1", 80e-9, 1, 3.8e-6, "charge"),
+    Segment("q2", 1e-6, 2, 31e-6, "charge", settle=5e-6),
 ]
 
 

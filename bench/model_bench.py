@@ -7,19 +7,20 @@ from model import converter, extract, spice  # noqa: E402
 from model.extract import Segment  # noqa: E402
 
 # charge per event is taken at 50 nA and 1 uA, and the five compared points lie elsewhere.
-# Each segment holds its events with an eighth more time for the slow corners. A new range
-# starts with a reset; inside a range the current steps, and after a range-2 step or release
-# the regulated common gate needs 2 to 5 us before the periods settle. Events cost most of
-# the CPU time (about a thousand time steps each), so the settling is spent where they are slow
+# A new range starts with a reset; inside a range the current steps, and after a range-2 step
+# or release the regulated common gate needs 2 to 5 us before the periods settle. Each segment
+# holds its events at the slow corners even when the first one falls just before the settling
+# time ends; at 80 nA the first event comes up to 1.8 us after the release (ss_hot). Events
+# cost most of the CPU time, about a thousand time steps each
 SCHEDULE = [
-    Segment("80n", 80e-9, 1, 4.6e-6, "point"),
+    Segment("80n", 80e-9, 1, 5.2e-6, "point"),
     Segment("q1", 50e-9, 1, 5.8e-6, "charge", settle=1e-6),
-    Segment("30n", 30e-9, 1, 12.5e-6, "point", settle=1e-6),
+    Segment("30n", 30e-9, 1, 13.5e-6, "point", settle=1e-6),
     Segment("dark", 0.0, 1, 15e-6, "dark", settle=3e-6),
-    Segment("q2", 1e-6, 2, 27.5e-6, "charge", settle=5e-6),
-    Segment("2u", 2e-6, 2, 20e-6, "point", settle=3e-6),
-    Segment("3u", 3e-6, 2, 14.5e-6, "point", settle=3e-6),
-    Segment("10u", 10e-6, 2, 5.6e-6, "point", settle=2e-6),
+    Segment("q2", 1e-6, 2, 28e-6, "charge", settle=5e-6),
+    Segment("2u", 2e-6, 2, 20.5e-6, "point", settle=3e-6),
+    Segment("3u", 3e-6, 2, 15e-6, "point", settle=3e-6),
+    Segment("10u", 10e-6, 2, 6e-6, "point", settle=2e-6),
 ]
 
 
