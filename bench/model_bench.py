@@ -11,12 +11,14 @@ from model.extract import Segment  # noqa: E402
 # or release the regulated common gate needs 2 to 5 us before the periods settle. Each segment
 # holds its events at the slow corners even when the first one falls just before the settling
 # time ends; at 80 nA the first event comes up to 1.8 us after the release (ss_hot). Events
-# cost most of the CPU time, about a thousand time steps each
+# cost most of the CPU time, about a thousand time steps each. The dark ramp starts 8 us after
+# the step to zero: an event just before the step leaves OUT settling for about 5 us, which
+# read as -1.1 pA at tt with a 3 us wait
 SCHEDULE = [
     Segment("80n", 80e-9, 1, 5.2e-6, "point"),
     Segment("q1", 50e-9, 1, 5.8e-6, "charge", settle=1e-6),
     Segment("30n", 30e-9, 1, 13.5e-6, "point", settle=1e-6),
-    Segment("dark", 0.0, 1, 15e-6, "dark", settle=3e-6),
+    Segment("dark", 0.0, 1, 25e-6, "dark", settle=8e-6),
     Segment("q2", 1e-6, 2, 28e-6, "charge", settle=5e-6),
     Segment("2u", 2e-6, 2, 20.5e-6, "point", settle=3e-6),
     Segment("3u", 3e-6, 2, 15e-6, "point", settle=3e-6),
