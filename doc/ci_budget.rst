@@ -174,7 +174,7 @@ The total of the first run misses the budget by 804 s, and on a machine with 2 c
 Model benches
 -------------
 
-The model and hyst benches are command benches, each with a block run of a few seconds and one converter run (document Behavioural model). Their 20 ns comparisons above were plain ngspice runs of the converter deck that the tt run generated, with only the step changed, and the figures were computed by the benches' own extraction (2026-12-23, commit 7fb0e0b). The converter runs are set by their events, about a thousand accepted points each, so the longer step saves little. CPU seconds of the dev runs (block run + converter run):
+The model and hyst benches are command benches, each with a block run of a few seconds and one converter run (document Behavioural model). Their 20 ns comparisons above were plain ngspice runs of the converter deck that the tt run generated, with only the step changed, and the figures were computed by the benches' own extraction (2026-12-23, commit 7fb0e0b). The segments were lengthened afterwards for margin at the slow corners (to 130.2 us and 56.0 us), which adds quiet time and at some corners one event, and the comparison was not repeated. The converter runs are set by their events, about a thousand accepted points each, so the longer step saves little. CPU seconds of the dev runs of commit c276332 (block run + converter run):
 
 .. list-table::
    :header-rows: 1
@@ -185,14 +185,14 @@ The model and hyst benches are command benches, each with a block run of a few s
      - ss_cold
      - ff_hot
    * - model
-     - 9 + 452 and 10 + 511
-     - 8 + 345
-     - 20 + 488
-     - 13 + 469
+     - 8 + 479
+     - 8 + 423
+     - 16 + 495
+     - 7 + 469
    * - hyst
-     - 11 + 130
-     - 8 + 103
-     - 17 + 132
-     - 7 + 112
+     - 11 + 157
+     - 8 + 117
+     - 15 + 147
+     - 7 + 144
 
-At four corners, with the mirror fault's reruns of hyst at four corners, they add about 2,000 s and 1,100 s to CI.
+At four corners, with the mirror fault's reruns of hyst at four corners, they add about 1,900 s and 1,200 s to CI.

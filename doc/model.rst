@@ -58,7 +58,7 @@ The model bench (``bench/model_bench.py``) extracts every parameter at its corne
      - I / k(I) (T - tbreak) - C2 (1 V + Iout / Gm1) over one period at 1 uA
    * - Ileak
      - converter segments
-     - OUT slope at zero input over 12 us in range 1, times C1, finite gain taken out
+     - OUT slope at zero input in range 1, over 17 us from 8 us after the step, times C1, finite gain taken out
    * - Cs
      - none
      - the bench's sensor, 10 pF
@@ -70,7 +70,7 @@ Model bench
 
 The converter segments run the whole converter from reset with the range forced and the clock stopped, range 1 first and then range 2 after a reset pulse, in which the current and FRANGE change. Inside a range the current steps with no reset. Each compared point is read from the two periods after the first event that follows its start (one discarded event and two measured ones). The start is the release or the step itself in range 1 (1 us after a step), and in range 2 lies 2 or 3 us after a step and 5 us after the release, because the regulated common gate moves after every step. The five points (80 nA, 30 nA, 2 uA, 3 uA, 10 uA) are not the currents at which the charge per event was taken (50 nA and 1 uA). ``err_pct`` is the worst |model rate / transistor rate - 1| over the five (row model_agreement).
 
-Results of ``signoff sim signoff/orcif.toml model --corner CORNER`` (dev runs on 2026-12-23 with the bench as committed in 3fe171e, whose schedule and measurements have not changed since, ss_hot with commit ae86efc; schematic leaves and extracted core1):
+Results of ``signoff sim signoff/orcif.toml model --corner CORNER`` (dev runs on 2026-12-23, commit c276332; schematic leaves and extracted core1):
 
 .. list-table::
    :header-rows: 1
@@ -83,33 +83,33 @@ Results of ``signoff sim signoff/orcif.toml model --corner CORNER`` (dev runs on
      - 10 uA
      - err_pct
    * - tt
-     - -0.33%
-     - +0.20%
+     - -0.60%
+     - -0.08%
      - +0.24%
-     - +0.22%
-     - -0.21%
-     - 0.33
+     - +0.21%
+     - -0.03%
+     - 0.60
    * - ss_hot
-     - -0.82%
-     - -0.07%
-     - +0.00%
-     - +0.46%
-     - -0.09%
-     - 0.82
+     - -0.81%
+     - -0.06%
+     - -0.10%
+     - +0.39%
+     - -0.29%
+     - 0.81
    * - ss_cold
-     - -0.55%
+     - -0.54%
      - -0.04%
-     - -0.11%
-     - +0.04%
-     - -0.58%
-     - 0.58
+     - -0.16%
+     - +0.01%
+     - -0.70%
+     - 0.70
    * - ff_hot
-     - -0.75%
-     - -0.17%
-     - +0.30%
+     - -0.71%
+     - -0.31%
+     - +0.27%
      - +0.43%
-     - +0.52%
-     - 0.75
+     - +0.53%
+     - 0.71
 
 The parameters of the same runs:
 
@@ -132,20 +132,20 @@ The parameters of the same runs:
      - 1.0980
      - 0.9012
    * - qinj1 (fC)
-     - +0.56
-     - +0.98
      - +0.86
-     - +0.91
+     - +0.97
+     - +0.85
+     - +0.92
    * - qinj2 (fC)
-     - -3.91
-     - -7.06
+     - -3.89
+     - -7.07
      - -2.26
-     - -6.27
+     - -6.21
    * - tbreak (ns)
-     - 8.59
+     - 8.34
      - 8.45
      - 11.32
-     - 4.39
+     - 3.73
    * - Gm1 (uS)
      - 203.9
      - 168.2
@@ -157,10 +157,10 @@ The parameters of the same runs:
      - 12,792
      - 11,164
    * - Ileak (pA)
-     - +0.020
-     - -0.246
-     - +0.022
-     - -0.454
+     - +0.009
+     - -0.494
+     - +0.013
+     - -0.493
    * - k at 64 nA, 1 uA, 10 uA
      - 9.981, 9.986, 9.994
      - 9.984, 9.989, 9.995
@@ -170,7 +170,7 @@ The parameters of the same runs:
      - 34.5
      - 43.3
      - 30.9
-     - 37.9
+     - 37.8
    * - jitter estimate of one crossing at 10 nA, range 1 (ns)
      - 34.9
      - 43.8
@@ -191,7 +191,7 @@ The hyst bench (``bench/hyst_bench.py``) runs its own block run and two converte
 
 The model then runs the controller's rules in closed loop at four clock phases (0, 62.5, 125 and 187.5 ns). The up-switch current is found by bisection as the least steady current that leaves range 1 within eight events, and the down-switch current as the greatest that leaves range 2 within three events, range 2 being entered by FORCE for eight clocks. ``hyst_pct`` is printed twice, for the narrowest band ((lowest up - highest down) / lowest up) and the widest (row hysteresis). ``changes_inside`` counts the range changes over 100 events at 0.95 times the lowest up-switch current from range 1 and at 1.05 times the highest down-switch current from range 2, at every phase (row steady_range).
 
-Results of ``signoff sim signoff/orcif.toml hyst --corner CORNER`` (dev runs on 2026-12-23, commit 7fb0e0b, ss_hot with commit ae86efc; model with gains from the schematic leaves and extracted core1):
+Results of ``signoff sim signoff/orcif.toml hyst --corner CORNER`` (dev runs on 2026-12-23, commit c276332; model with gains from the schematic leaves and extracted core1):
 
 .. list-table::
    :header-rows: 1
@@ -208,30 +208,30 @@ Results of ``signoff sim signoff/orcif.toml hyst --corner CORNER`` (dev runs on 
      - 0
    * - ss_hot
      - 84.14 to 84.45
-     - 69.79 to 69.81
-     - 17.03 to 17.36
+     - 69.80 to 69.82
+     - 17.02 to 17.34
      - 0
    * - ss_cold
      - 84.78 to 85.84
-     - 70.30 to 70.32
-     - 17.05 to 18.11
+     - 70.24 to 70.26
+     - 17.12 to 18.17
      - 0
    * - ff_hot
      - 69.11 to 70.59
      - 57.23 to 57.24
-     - 17.17 to 18.93
+     - 17.17 to 18.92
      - 0
 
-The up-switch lies near 77 nA rather than 80 nA because the controller counts the four periods on the synchronised event count, to within one clock.
+The up-switch current is Q1 over a period of about 5.25 clocks rather than 5 (77 nA rather than 80 nA at tt), because the controller counts the four periods on the synchronised event count, to within one clock. Both thresholds follow the capacitor corners.
 
-The planted fault ``tests/faults/mirror_fifth_output.patch`` draws the mirror's output bus one unit wide (five output units, a ratio of 8). In a copy of the project with the patch applied and rebuilt by ``make netlist``, the hyst bench at tt read k = 8.10 at 64 nA from its mirror run, a down-switch at 51.3 nA and hyst_pct of 33.36 to 34.21%, outside the 10 to 30% of the row (``signoff sim signoff/orcif.toml hyst --corner tt``, dev run on 2026-12-23, commit 7fb0e0b with the patch). changes_inside stayed 0. signoff's own fault run, which reruns the row at every corner, was not made.
+The planted fault ``tests/faults/mirror_fifth_output.patch`` draws the mirror's output bus one unit wide (five output units, a ratio of 8). In a copy of the project with the patch applied and rebuilt by ``make netlist``, the hyst bench at tt read k = 8.10 at 64 nA from its mirror run, a down-switch at 51.3 nA and hyst_pct of 33.34 to 34.18%, outside the 10 to 30% of the row (``signoff sim signoff/orcif.toml hyst --corner tt``, dev run on 2026-12-23, commit c276332 with the patch). changes_inside stayed 0. signoff's own fault run, which reruns the row at every corner, was not made.
 
 Sweep and rebuilt exponential
 -----------------------------
 
 ``make sweep`` and ``make rebuild`` run the model with one parameter record from the model bench at tt, outside CI. Both start from reset with the clock running (first edge at 100 ns) and the controller's rules, and both count the charge lost at each range change. Readings are scaled by a one-point gain fit in each range (10 nA in range 1 and 1 uA in range 2), as a host would.
 
-The sweep takes 21 currents, four a decade from 100 pA to 10 uA, and reads each from the last eight periods after the controller has settled. Results of ``make sweep`` on 2026-12-23 (commit 7fb0e0b; the parameters are those of the model bench run at tt that the target made, ``build/model_tt``, whose figures equal the tt row above). They come from the model:
+The sweep takes 21 currents, four a decade from 100 pA to 10 uA, and reads each from the last eight periods after the controller has settled. Results of ``make sweep MODEL_PARAMS=build/dev_model_tt/spec/model/tt/params.json`` on 2026-12-23 (commit c276332, with the parameter record of the model bench's tt run in the table above). They come from the model:
 
 .. list-table::
    :header-rows: 1
@@ -244,7 +244,7 @@ The sweep takes 21 currents, four a decade from 100 pA to 10 uA, and reads each 
      - Jitter estimate (share of a period)
    * - 100 pA to 5.6 nA (8 points)
      - 1
-     - +0.105% to +0.038%
+     - +0.090% to +0.036%
      - 0
      - 0
      - 0.35%
@@ -256,32 +256,32 @@ The sweep takes 21 currents, four a decade from 100 pA to 10 uA, and reads each 
      - 0.35%
    * - 17.8 nA, 31.6 nA, 56.2 nA
      - 1
-     - -0.067%, -0.184%, -0.394%
+     - -0.064%, -0.179%, -0.381%
      - 0
      - 0
-     - 0.35%
+     - 0.34%
    * - 100 nA to 562 nA (4 points)
      - 2
-     - +0.168% to +0.074%
+     - +0.166% to +0.073%
      - 1 (up)
-     - 21 to 57 fC
+     - 19 to 56 fC
      - 0.003%
    * - 1 uA (fit)
      - 2
      - 0.000%
      - 1 (up)
-     - 9 fC
+     - 8 fC
      - 0.003%
    * - 1.78 uA, 3.16 uA, 5.62 uA, 10 uA
      - 2
-     - -0.122%, -0.328%, -0.680%, -1.284%
+     - -0.120%, -0.323%, -0.668%, -1.262%
      - 1 (up)
-     - 31 to 101 fC
+     - 44 to 101 fC
      - 0.003%
 
-The worst reading is -1.28% at 10 uA, where the break delay and the OTA lag lengthen each period. The up-switch loses at most one range-1 event (100 fC, 0.01 of a range-2 event). The range-1 jitter estimate is large because the OTA's noise reaches OUT with the noise gain of the 10 pF sensor over 100 fF, integrated up to 1 MHz, and it is averaged over many periods by any reading.
+The worst reading is -1.26% at 10 uA, where the break delay and the OTA lag lengthen each period. The up-switch loses at most one range-1 event (100 fC, 0.01 of a range-2 event). The range-1 jitter estimate is large because the OTA's noise reaches OUT with the noise gain of the 10 pF sensor over 100 fF, integrated up to 1 MHz, and it is averaged over many periods by any reading. An earlier ``make sweep`` on the parameters of commit 7fb0e0b (before the segments were lengthened) gave the same table to within 0.03 points.
 
-``make rebuild`` feeds 5 uA x exp(-t / 200 us) for 1.6 ms from reset, through both ranges, and rebuilds the current as a host would from EVT and RANGE: it counts the events of one range until they span at least 50 us, scales the count by that range's fitted charge per event, and drops a span that holds a range change. Each reading is compared with the exact mean of the input over its span. Result on 2026-12-23 (commit 7fb0e0b, the same parameters, from the model): 154 events, an up-switch at 1.85 us and a down-switch at 1026.35 us (7.0 pC of input charge lost there), 14 readings in range 2 and 9 in range 1, rebuild error at most 0.72% (0.72% in range 2, 0.69% in range 1). The clock's quantization of the event times accounts for up to 0.5% of it (250 ns in a span of 50 us).
+``make rebuild`` feeds 5 uA x exp(-t / 200 us) for 1.6 ms from reset, through both ranges, and rebuilds the current as a host would from EVT and RANGE: it counts the events of one range until they span at least 50 us, scales the count by that range's fitted charge per event, and drops a span that holds a range change. Each reading is compared with the exact mean of the input over its span. Result on 2026-12-23 (commit c276332, the same parameters, from the model): 154 events, an up-switch at 1.85 us and a down-switch at 1025.85 us (7.05 pC of input charge lost there), 14 readings in range 2 and 9 in range 1, rebuild error at most 0.74% (0.74% in range 2, 0.60% in range 1). The clock's quantization of the event times accounts for up to 0.5% of it (250 ns in a span of 50 us).
 
 CPU time
 --------
@@ -297,19 +297,19 @@ CPU seconds of ngspice in the runs above, blocks run and converter segments, sin
      - ss_cold
      - ff_hot
    * - model
-     - 10 + 511 (9 + 452 in ``build/model_tt``)
-     - 8 + 345
-     - 20 + 488
-     - 13 + 469
+     - 8 + 479
+     - 8 + 423
+     - 16 + 495
+     - 7 + 469
    * - hyst
-     - 11 + 130
-     - 8 + 103
-     - 17 + 132
-     - 7 + 112
+     - 11 + 157
+     - 8 + 117
+     - 15 + 147
+     - 7 + 144
    * - hyst with the mirror fault
-     - 6 + 144
+     - 6 + 143
      -
      -
      -
 
-Both exceed their aims (200 s and 80 s at tt). Every event costs about a thousand accepted time points at the charge tolerance of 1 fC that the converter decks need, so the model bench's 26 events and the start of the bias (about 2,700 points) set its cost, and the hyst bench's cost is set by its four events and the same start. The maximum step is 200 ns, as in the conv bench; the note CI budget has the comparison with 20 ns.
+Both exceed their aims (200 s and 80 s at tt). Every event costs about a thousand accepted time points at the charge tolerance of 1 fC that the converter decks need, so the model bench's 25 to 31 events and the start of the bias (about 2,700 points) set its cost, and the hyst bench's cost is set by its four or five events and the same start. The maximum step is 200 ns, as in the conv bench; the note CI budget has the comparison with 20 ns.
