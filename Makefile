@@ -4,7 +4,7 @@ XSCHEM_CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(patsubst %,build/xschem/%.spice,$(XSCHEM_CELLS))
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: all netlist rtl layout sim test signoff autorange crossings floor-mismatch clean
+.PHONY: all netlist rtl layout sim test signoff flow autorange crossings floor-mismatch plots clean
 
 all: netlist rtl layout
 
@@ -48,6 +48,10 @@ test:
 
 signoff: all
 	signoff run signoff/orcif.toml
+
+# stock OpenROAD flow of the controller, with its violations, slacks and slowest output
+flow:
+	signoff sim signoff/orcif.toml flow --out build/flow
 
 # outside CI; results are recorded in the auto-ranging and crossings documents
 autorange: all
