@@ -50,20 +50,28 @@ def section(found, stage, title):
 def path_slacks(body):
     # (corner, slack) for every path of a report_checks body
     paths = []
+    starts = 0
     corner = None
     for line in body.splitlines():
-        match = CORNER.match(line.strip())
+        text = line.strip()
+        if text.startswith("Startpoint:"):
+            starts += 1
+            corner = None
+        match = CORNER.match(text)
         if match:
             corner = match.group(1)
-            continue
-        match = SLACK.match(line)
-        if match:
+        if "slack" in text:
+            match = SLACK.match(line)
+            if not match:
+                raise ReportError(f"unparsed slack line: {text!r}")
             if corner is None:
-                raise ReportError(f"slack without a corner: {line.strip()!r}")
+                raise ReportError(f"slack without a corner: {text!r}")
             paths.append((corner, float(match.group(1))))
             corner = None
     if not paths:
         raise ReportError("no path with a slack")
+    if len(paths) != starts:
+        raise ReportError(f"{starts} paths but {len(paths)} slacks")
     return paths
 
 
