@@ -4,7 +4,7 @@ XSCHEM_CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(patsubst %,build/xschem/%.spice,$(XSCHEM_CELLS))
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: all netlist rtl layout sim test signoff flow autorange crossings floor-mismatch plots clean
+.PHONY: all netlist rtl layout sim test signoff flow autorange crossings floor-mismatch swapwave plots clean
 
 all: netlist rtl layout
 
@@ -60,6 +60,19 @@ autorange: all
 CROSSINGS := ss_cold_high,ff_hot_low,tt_cold,tt_hot,ss_cold_rc_fast,ff_hot_rc_slow
 crossings: all
 	signoff sim bench/longruns.toml disc startup loop conv --corner $(CROSSINGS) -j 4 --out build/crossings
+
+# waveform of the swap figure, outside CI
+swapwave: all
+	signoff sim bench/longruns.toml swapwave --corner tt --out build/swapwave
+
+# datasheet figures from a full run's lin folders and the swapwave run; needs matplotlib
+LIN_RUN ?= build/signoff/orcif
+SWAP_RUN ?= build/swapwave
+plots:
+	$(PYTHON) doc/plots.py nonlinearity $(LIN_RUN)
+	$(PYTHON) doc/plots.py swap $(SWAP_RUN)
+	$(PYTHON) doc/plots.py rate $(LIN_RUN)
+	$(PYTHON) doc/plots.py hysteresis
 
 # five mismatch samples of the floor bench at ff_hot, outside CI; result in doc/floor_mismatch.rst
 floor-mismatch: all
