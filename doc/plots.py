@@ -5,11 +5,6 @@ import pathlib
 import re
 import sys
 
-import matplotlib
-
-matplotlib.use("Agg")
-import matplotlib.pyplot as plt  # noqa: E402
-
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 DOC = ROOT / "doc"
@@ -25,10 +20,18 @@ class PlotError(Exception):
     pass
 
 
+def pyplot():
+    # imported here so that the readers below work without matplotlib
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot
+    return matplotlib.pyplot
+
+
 def save(figure, name):
     path = DOC / name
     figure.savefig(path, dpi=100)
-    plt.close(figure)
+    pyplot().close(figure)
     print(f"wrote {path.relative_to(ROOT)} ({path.stat().st_size // 1024} kB)")
 
 
@@ -64,7 +67,7 @@ def lin_errors(folder, corners):
 
 def nonlinearity(folder, corners):
     errors = lin_errors(folder, corners)
-    figure, axes = plt.subplots(figsize=(6.4, 3.6))
+    figure, axes = pyplot().subplots(figsize=(6.4, 3.6))
     for corner, row in errors.items():
         for number, style in ((1, "o-"), (2, "s-")):
             currents = [current for (_, current, n) in POINTS if n == number]
@@ -123,7 +126,7 @@ def swap(folder, corner="tt", vdd=3.3):
         raise PlotError(f"too few events: {len(range1)} in range 1 and {len(range2)} in range 2")
     cases = [("range 1, 100 nA", range1[2]), ("range 2, 10 uA", range2[2])]
 
-    figure, axes = plt.subplots(3, 2, figsize=(7.0, 5.4), sharex="col")
+    figure, axes = pyplot().subplots(3, 2, figsize=(7.0, 5.4), sharex="col")
     for column, (title, edge) in enumerate(cases):
         window = [k for k, t in enumerate(time) if edge - 100e-9 <= t <= edge + 400e-9]
         x = [(time[k] - edge) * 1e9 for k in window]
@@ -148,7 +151,7 @@ def rate(folder, params_path, corner="tt"):
     from model import converter
     params = load_params(params_path)
 
-    figure, axes = plt.subplots(figsize=(6.4, 3.8))
+    figure, axes = pyplot().subplots(figsize=(6.4, 3.8))
     currents = [10 ** (-10 + 4 * k / 200) * 1 for k in range(201)]
     for number in (1, 2):
         axes.plot(currents, [converter.rate(params, current, number) for current in currents],
@@ -200,7 +203,7 @@ def hysteresis(params_path, t_stop=4e-3):
         return level
 
     times = [t_stop * k / 2000 for k in range(2001)]
-    figure, axes = plt.subplots(figsize=(6.4, 3.2))
+    figure, axes = pyplot().subplots(figsize=(6.4, 3.2))
     for part, style, label in (([t for t in times if t <= t_stop / 2], "-", "rising"),
                                ([t for t in times if t >= t_stop / 2], "--", "falling")):
         axes.step([current(t) for t in part], [range_at(t) for t in part], style, where="post",
