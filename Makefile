@@ -65,14 +65,16 @@ crossings: all
 swapwave: all
 	signoff sim bench/longruns.toml swapwave --corner tt --out build/swapwave
 
-# datasheet figures from a full run's lin folders and the swapwave run; needs matplotlib
+# datasheet figures from a full run (lin at four corners, the model's parameters at tt) and the
+# swapwave run; needs matplotlib
 LIN_RUN ?= build/signoff/orcif
 SWAP_RUN ?= build/swapwave
+MODEL_PARAMS ?= $(LIN_RUN)/spec/model/tt/params.json
 plots:
 	$(PYTHON) doc/plots.py nonlinearity $(LIN_RUN)
 	$(PYTHON) doc/plots.py swap $(SWAP_RUN)
-	$(PYTHON) doc/plots.py rate $(LIN_RUN)
-	$(PYTHON) doc/plots.py hysteresis
+	$(PYTHON) doc/plots.py rate $(LIN_RUN) --params $(MODEL_PARAMS)
+	$(PYTHON) doc/plots.py hysteresis --params $(MODEL_PARAMS)
 
 # five mismatch samples of the floor bench at ff_hot, outside CI; result in doc/floor_mismatch.rst
 floor-mismatch: all

@@ -152,8 +152,10 @@ def rate(folder, params_path, corner="tt"):
     params = load_params(params_path)
 
     figure, axes = pyplot().subplots(figsize=(6.4, 3.8))
-    currents = [10 ** (-10 + 4 * k / 200) * 1 for k in range(201)]
-    for number in (1, 2):
+    # each range over the currents where the rules keep it
+    spans = {1: (100e-12, 80e-9), 2: (64e-9, 10e-6)}
+    for number, (low, high) in spans.items():
+        currents = [low * (high / low) ** (k / 100) for k in range(101)]
         axes.plot(currents, [converter.rate(params, current, number) for current in currents],
                   label=f"model, range {number}")
 
@@ -178,22 +180,28 @@ def rate(folder, params_path, corner="tt"):
     save(figure, "rate.png")
 
 
-def hysteresis(params_path, t_stop=4e-3):
+def hysteresis(params_path, t_stop=20e-3):
     from model import autorange
     params = load_params(params_path)
 
-    # the input ramps in log current from 20 nA to 200 nA and back, slowly against the rules
-    low, high = 20e-9, 200e-9
+    # a log ramp from 30 nA to 150 nA and back, slow against the 156 us range-2 period at 64 nA
+    low, high = 30e-9, 150e-9
 
     def current(time):
         phase = time / t_stop
         fraction = 2 * phase if phase < 0.5 else 2 * (1 - phase)
         return low * (high / low) ** fraction
 
-    result = autorange.run(params, current, t_stop)
-    changes = result.changes if hasattr(result, "changes") else result[1]
-    if not changes:
-        raise PlotError("the model made no range change on the ramp")
+    result = autorange.run(params, current, t_stop, max_step=250e-9)
+    # the model gives RSEL, 0 for range 1
+    changes = [(time, select + 1) for time, select in result.range_changes]
+    if len(changes) < 2:
+        raise PlotError(f"the model made {len(changes)} range changes on the ramp, not an up and a down")
+    up = [current(time) for time, number in changes if number == 2 and time < t_stop / 2]
+    down = [current(time) for time, number in changes if number == 1 and time > t_stop / 2]
+    if up and down:
+        print(f"up at {up[0] * 1e9:.1f} nA, down at {down[0] * 1e9:.1f} nA, "
+              f"hysteresis {100 * (up[0] - down[0]) / up[0]:.1f}%")
 
     def range_at(time):
         level = 1
