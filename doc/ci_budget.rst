@@ -160,3 +160,8 @@ One clean-clone run of ``.ci/run`` on this machine (8 cores, 2026-12-23, commit 
 A second clean-clone run, of commit e61e8bb (which adds 5 fF of wire load on vth and changes tests and documents only), gave the same figures to three digits but spent 14,273 CPU seconds, its longest run 634 s (lin); every bench took about 30% longer, so the machine itself ran slower during that run. The whole of ``.ci/run`` took about 35 minutes.
 
 The total of the first run misses the budget by 804 s, and on a machine with 2 cores that runs 1.5 times slower it would take about 135 minutes. The largest single step up came from the loop bench, whose operating point now needs up to 1,000 Newton iterations per gmin step (note Loop operating point), and from the charge tolerance. The windows of ratio (101 us) and lin (731.5 us) changed after the step comparisons above and were not compared again at a 20 ns step. The budget is listed in ``signoff/pending`` until it is met, for example by a discriminator output stage that lets the decks go back to the default charge tolerance, or by an operating point for the loop bench that needs no long gmin stepping.
+
+Controller flow
+---------------
+
+The flow bench runs no ngspice, so it adds nothing to the budget above, but it lengthens CI. One ``signoff sim signoff/orcif.toml flow`` run on this machine (commit 483d24d, 2026-12-23) took 9.4 minutes with the flow on 2 cores and 16 minutes of CPU, all of it OpenROAD and Yosys. Its effect on the length of a whole ``.ci/run`` has not been measured yet.

@@ -2,47 +2,46 @@
 
 ORCIF is an auto-ranging current-to-frequency converter IP on IHP SG13G2 (sg13_hv devices, VDDA 3.0 to 3.6 V, -40 to 105 C). It turns a sensor current from 100 pA to 10 uA into events of 100 fC. A folded-cascode OTA holds the input at a virtual ground (VREFL) and integrates on one of two ping-pong feedback capacitors, so one capacitor integrates while its twin is precharged and no input charge waits on a reset. Range 1 integrates the input directly on C1 = 100 fF. Range 2 steers it through a 10:1 NMOS mirror onto C2 = 1 pF, an overall scale of 100. A SystemVerilog controller toggles the pair on every event and chooses the range from event counts against a 4 MHz clock.
 
-```
- IIN --+--[T1]----------------------------+ S (virtual ground at VREFL)
-       +--[T2]--[cg]-----------[mirror 10:1]--[T3]--+     C1a C1b (100 fF), C2a C2b (1 pF)
-       +--[park]--> VREFL                  |        with swap and precharge switches
-                                           +--(-)
-                                   VREFL --(+) OTA >--- OUT --> disc --> EV
- bias (constant-gm, start-up) --> OTA, disc, cg                |          |
- drv <-- lsup <-- ctrl (SystemVerilog, VDDD) <-- lsdn <--------+----------+
-  +--> swap, precharge and steering switches          CLK, RST_N, FORCE, FRANGE --> EVT, RANGE, OVR
-```
+The datasheet (`doc/datasheet.rst`) describes the IP as its users see it: block diagram, ports, operation, every row of the specification with its figures, and the plots.
 
 ## Results
 
-The figures come from one run of `.ci/run` on a clean clone with an empty HOME on 2026-12-23, on commit d65bfe6 (`signoff run signoff/orcif.toml`, every bench at tt, ss_hot, ss_cold and ff_hot, gain_ratio with 20 mismatch samples at tt). Every transistor bench simulates core1 from its capacitance-only extraction (`layout/core1.tcl`); every other block is the schematic. The verdict was SIGNOFF OPEN, not a sign-off: the rows still open are listed in `signoff/pending` with their reasons. `signoff run signoff/core1.toml` in the same run gave SIGNOFF PASS.
+The figures come from one run of `.ci/run` on a clean clone with an empty HOME on 2026-12-23, on commit d65bfe6 (`signoff run signoff/orcif.toml`, every bench at tt, ss_hot, ss_cold and ff_hot, gain_ratio with 20 mismatch samples at tt, and `signoff run signoff/core1.toml`). Every transistor bench simulates core1 from its capacitance-only extraction (`layout/core1.tcl`) and every other block from its schematic, shown as "extracted core1". The verdict was SIGNOFF OPEN, not a sign-off: the rows still open are listed in `signoff/pending` with their reasons. Pending rows have no bench in that run and are filled from the next full run. A figure in parentheses was printed but not judged at that corner.
 
-| Row | Limit | tt | ss_hot | ss_cold | ff_hot | Status |
-|---|---|---|---|---|---|---|
-| function_tt (charge per event, both ranges) | 5% at tt | 0.81% | | | | met |
-| function_corners | 20% | 0.81% | 10.77% | 10.76% | 10.56% | met |
-| supply_current | 40 uA at tt | 33.5 uA | | | | met |
-| disc_delay | 10 ns at ss_hot | | 6.11 ns | | | met |
-| loop_stability | 60 deg | 71.7 deg | 72.3 deg | 72.8 deg | 67.2 deg | met |
-| bias_startup | 50 us | 14.8 us | 16.6 us | 22.2 us | 9.8 us | met |
-| nonlinearity | 2% | 1.12% | 2.70% | 1.42% | 1.25% | open |
-| top_rate | 2% at ss_hot | (1.25%) | 1.14% | (1.14%) | (1.37%) | met |
-| floor_100p | 10% at ff_hot | | | | 0.58% | met |
-| floor_10p (stretch, 70 C) | 10% at ff_hot | | | | 1.65% | printed |
-| gain_ratio (20 samples at tt) | 95 to 105 | 97.00 to 99.43 | | | | met |
-| reset_recovery (own row) | 20% | 0.79% | 10.77% | 10.74% | 9.24% | met |
-| power_on_recovery (own row) | 20% | 0.81% | 10.77% | 10.75% | 9.24% | met |
-| overrange_recovery (own row) | 20% | 7.19% | 16.55% | 18.43% | 17.69% | met |
-| iin_offset (own row) | 10 mV | 2.43 mV | 3.96 mV | 2.79 mV | 2.20 mV | met |
-| range1_charge (own row) | 1% at tt | 0.81% | | | | met |
-| range_change_iin (own row) | 10 mV | 10.2 mV | 29.1 mV | 302.1 mV | 23.6 mV | open |
-| range_change_first_period (own row) | 5% | 8.17% | 2.81% | 37.4% | 2.06% | open |
-| controller_rules (own row) | 0 | 0 | | | | met |
-| core1_disc_delay (core1.toml) | 10 ns at ss_hot | | 9.83 ns | | | met |
+| Row | Limit | tt | ss_hot | ss_cold | ff_hot | Source | Status |
+|---|---|---|---|---|---|---|---|
+| function_tt | 5% at tt | 0.81% | | | | extracted core1 | met |
+| function_corners | 20% | 0.81% | 10.77% | 10.76% | 10.56% | extracted core1 | met |
+| supply_current | 40 uA at tt | 33.5 uA | | | | extracted core1 | met |
+| disc_delay | 10 ns at ss_hot | | 6.11 ns | | | extracted core1 | met |
+| core1_disc_delay (core1.toml) | 10 ns at ss_hot | | 9.83 ns | | | extracted core1 | met |
+| loop_stability | at least 60 deg | 71.7 deg | 72.3 deg | 72.8 deg | 67.2 deg | extracted core1 | met |
+| bias_startup | 50 us | 14.8 us | 16.6 us | 22.2 us | 9.8 us | extracted core1 | met |
+| nonlinearity | 2% | 1.12% | 2.70% | 1.42% | 1.25% | extracted core1 | open |
+| top_rate | 2% at ss_hot | (1.25%) | 1.14% | (1.14%) | (1.37%) | extracted core1 | met |
+| floor_100p | 10% at ff_hot | | | | 0.58% | extracted core1 | met |
+| floor_10p (stretch, 70 C) | 10% at ff_hot | | | | 1.65% | extracted core1 | printed |
+| gain_ratio (20 samples at tt) | 95 to 105 | 97.00 to 99.43 | | | | extracted core1 | met |
+| hysteresis | 10 to 30% | pending | pending | pending | pending | model | pending |
+| steady_range | 0 | pending | pending | pending | pending | model | pending |
+| model_agreement | 3% | pending | pending | pending | pending | model | pending |
+| logic_bench | 0 | pending | | | | RTL, Icarus | pending |
+| logic_reset | 0 | pending | | | | RTL, Icarus | pending |
+| flow_clean | 0 | pending | | | | routed ctrl | pending |
+| flow_setup | at least 0 ns | pending | | | | routed ctrl | pending |
+| flow_hold | at least 0 ns | pending | | | | routed ctrl | pending |
+| range_change_iin (own row) | 10 mV | 10.2 mV | 29.1 mV | 302.1 mV | 23.6 mV | extracted core1 | open |
+| range_change_first_period (own row) | 5% | 8.17% | 2.81% | 37.4% | 2.06% | extracted core1 | open |
+| iin_offset (own row) | 10 mV | 2.43 mV | 3.96 mV | 2.79 mV | 2.20 mV | extracted core1 | met |
+| range1_charge (own row) | 1% at tt | 0.81% | | | | extracted core1 | met |
+| reset_recovery (own row) | 20% | 0.79% | 10.77% | 10.74% | 9.24% | extracted core1 | met |
+| power_on_recovery (own row) | 20% | 0.81% | 10.77% | 10.75% | 9.24% | extracted core1 | met |
+| overrange_recovery (own row) | 20% | 7.19% | 16.55% | 18.43% | 17.69% | extracted core1 | met |
+| controller_rules (own row) | 0 | 0 | | | | RTL, Icarus | met |
 
-The charge errors of about 10% at ss_hot, ss_cold and ff_hot follow the MIM capacitor corners, which move C1 and C2 together. The nonlinearity miss at ss_hot is the range-1 ramp reading at 1 nA and 3 nA; every range-2 point is within 1.4% at every corner. The hysteresis, steady_range, model_agreement, logic and flow rows wait for the Python model, the logic bench and the flow. The planted start-up fault was caught by the bias_startup row, and the layout fault of core1 by LVS.
+The planted start-up fault was caught by the bias_startup row, and the layout fault of core1 by LVS.
 
-CPU time of the ngspice runs in that CI run (single-threaded, on this machine, per run): lin 476 to 563 s, ratio 124 to 140 s a sample, loop 191 to 421 s, ovr 246 to 294 s, iin 185 to 215 s, floor 171 and 235 s, rsthold 133 to 151 s, frange 130 to 154 s, conv 130 to 146 s, pwrup 118 to 133 s, supply 138 s, disc 36 s, startup 17 to 19 s and the fault's four startup reruns 17 to 18 s; 10,804 s in all, above the budget of 10,000 s (open in `signoff/pending`), the longest run 563 s. The whole `.ci/run` took about 27 minutes on 8 cores. How the windows, steps and tolerances were chosen is in the note CI budget.
+That run spent 10,804 CPU seconds of ngspice, above the budget of 10,000 s (open in `signoff/pending`), and took about 27 minutes on 8 cores. The CPU time of each bench and how the windows, steps and tolerances were chosen are in the note CI budget.
 
 ## Blocks
 
@@ -62,12 +61,13 @@ CPU time of the ngspice runs in that CI run (single-threaded, on this machine, p
 | range-2 threshold network (mirror unit MCMP, 63 kOhm and 1 pF on vth, described in the note Range-2 top point after a reset) | xschem and SPICE | `xschem/mirror.sch`, `spice/orcif.spice` |
 | core1 layout | Magic Tcl | `layout/core1.tcl`, described in `doc/core1_layout.rst`, judged by `signoff/core1.toml` |
 | ctrl | SystemVerilog | `rtl/ctrl.sv`, described in `doc/controller.rst` |
+| ctrl, placed and routed | stock OpenROAD flow | `flow/config.mk`, `flow/ctrl.sdc`, `flow/run.sh`, described in `doc/flow.rst` |
 
 The controller runs inside the transistor benches as ngspice d_cosim under Icarus (`spice/ctrl_cosim.spice`), with bridges only at the VDDD boundary. Everything on VDDA is transistors.
 
 ## Use
 
-The project needs these tools on the PATH: xschem, ngspice 45 (with its XSPICE code models and `ivlng.so`), Icarus Verilog, Python 3 with pytest, the IHP SG13G2 PDK under `$PDK_ROOT`, Magic, and `signoff`, the sign-off tool that judges the design. Only `SIGNOFF PASS`, the last line of `signoff run`, is signed off; `SIGNOFF OPEN` means every failing item is on the pending list `signoff/pending`.
+The project needs these tools on the PATH: xschem, ngspice 45 (with its XSPICE code models and `ivlng.so`), Icarus Verilog, Python 3 with pytest, the IHP SG13G2 PDK under `$PDK_ROOT`, Magic, OpenROAD, Yosys and OpenSTA (`sta`) with OpenROAD-flow-scripts under `$FLOW_HOME`, and `signoff`, the sign-off tool that judges the design. Only `SIGNOFF PASS`, the last line of `signoff run`, is signed off; `SIGNOFF OPEN` means every failing item is on the pending list `signoff/pending`.
 
 | Command | What it does |
 |---|---|
@@ -75,9 +75,12 @@ The project needs these tools on the PATH: xschem, ngspice 45 (with its XSPICE c
 | `make sim` | netlists the schematics, builds the controller and runs the whole converter at tt (conv bench), printing its charge per event in both ranges |
 | `make test` | the tests of the measurement code and the controller's Icarus benches (pytest) |
 | `make signoff` | `signoff run signoff/orcif.toml`, every bench at every corner |
+| `make flow` | the controller through the stock OpenROAD flow alone, as the flow bench runs it (`doc/flow.rst`) |
 | `make autorange` | the two auto-ranging runs with the clock running, outside CI (`doc/autoranging.rst`) |
 | `make crossings` | disc, startup, loop and conv at the crossing corners, outside CI (`doc/crossings.rst`) |
 | `make floor-mismatch` | five mismatch samples of the floor bench at ff_hot, outside CI (`doc/floor_mismatch.rst`) |
+| `make swapwave` | the waveform run of the datasheet's swap figure, outside CI |
+| `make plots` | the datasheet's figures from a full run's folder (`LIN_RUN`) and the swapwave run; needs matplotlib (`pip install matplotlib`) |
 | `bash .ci/run` | what CI runs: installs, builds, `make test`, then `signoff run` on each configuration, the pending list and each bench run's CPU time |
 
 ## Open items
