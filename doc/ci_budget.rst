@@ -164,4 +164,4 @@ The total of the first run misses the budget by 804 s, and on a machine with 2 c
 Controller flow
 ---------------
 
-The flow bench runs no ngspice, so it adds nothing to the budget above, but it lengthens CI. One ``signoff sim signoff/orcif.toml flow`` run on this machine (commit 483d24d, 2026-12-23) took 9.4 minutes with the flow on 2 cores and 16 minutes of CPU, all of it OpenROAD and Yosys. Its effect on the length of a whole ``.ci/run`` has not been measured yet.
+The flow bench runs no ngspice, so it adds nothing to the budget above, but it lengthens CI. Two ``signoff sim signoff/orcif.toml flow`` runs on this machine (commits 483d24d and d2f3223, 2026-12-23) took 9.4 and 9.2 minutes with the flow on 2 cores and 16 and 15 minutes of CPU, all of it OpenROAD and Yosys. Its effect on the length of a whole ``.ci/run`` has not been measured yet.

@@ -91,7 +91,7 @@ Transistor benches run the same RTL under Icarus Verilog inside ngspice, through
 
 VDDD and VSS are the supply pins, the next twelve pins are those of the table above, and XFLAG is an extra output for simulation only. ``make rtl`` builds the Icarus image ``build/rtl/ctrl.vvp`` from the RTL and the simulation-only wrapper ``spice/ctrl_cosim.sv``. The deck names it as ``$ROOT/build/rtl/ctrl.vvp``, which signoff resolves for each run folder. A deck run by plain ngspice needs the path written out in full.
 
-Every input passes an ``adc_bridge`` with its threshold at half of the corner's ``vddd`` parameter and a delay of 1 ps, and carries an estimated pin and wire load of 5 fF to VSS. Every output passes a ``dac_bridge`` from 0 V to ``vddd`` with 1 ns rise and fall times. The ``d_cosim`` output delay of 1.26 ns is the slowest output path of the routed controller at the slow corner (CLK to RSEL, controller flow document). The bridge levels follow the ``vddd`` parameter and not the voltage on the VDDD pin, so a bench must supply VDDD from ``{vddd}``.
+Every input passes an ``adc_bridge`` with its threshold at half of the corner's ``vddd`` parameter and a delay of 1 ps, and carries an estimated pin and wire load of 5 fF to VSS. Every output passes a ``dac_bridge`` from 0 V to ``vddd`` with 1 ns rise and fall times. The ``d_cosim`` output delay of 1.36 ns is the slowest output path of the routed controller at the slow corner (CLK to RSEL, controller flow document). The bridge levels follow the ``vddd`` parameter and not the voltage on the VDDD pin, so a bench must supply VDDD from ``{vddd}``.
 
 XFLAG is high while any controller output is unknown. Icarus starts every register as unknown and ``d_cosim`` passes an output that has been unknown since time zero to ngspice as 0 V without a warning. An asynchronous reset that is already low at time zero produces no edge inside Icarus, so the state stays unknown. Benches must therefore start RST_N high, pulse it low, and check that XFLAG is low after the pulse and at the end of the run.
 

@@ -202,7 +202,7 @@ Specification
 
 Every row of the specification and every row the project adds is listed below with its limit and its figure per corner. The corners are tt (3.3 V, 27 C), ss_hot (3.0 V, 105 C), ss_cold (3.0 V, -40 C) and ff_hot (3.6 V, 105 C), with the passives and VDDD following the process. A figure in parentheses was printed but not judged at that corner.
 
-The present figures come from one run of ``.ci/run`` on a clean clone on 2026-12-23, commit d65bfe6 (``signoff run signoff/orcif.toml`` and ``signoff run signoff/core1.toml``). In that run every transistor testbench simulates core1 from its capacitance-only extraction and every other analog block from its schematic, which the Source column calls "extracted core1". The controller ran as its RTL under Icarus inside ngspice. Rows marked pending have no bench in that run and will be filled from the next full run. Since that run the controller has gained the fast rule, and its co-simulation delay has gone from 1 ns to the 1.26 ns of the routed controller (controller flow document).
+The present figures come from one run of ``.ci/run`` on a clean clone on 2026-12-23, commit d65bfe6 (``signoff run signoff/orcif.toml`` and ``signoff run signoff/core1.toml``). In that run every transistor testbench simulates core1 from its capacitance-only extraction and every other analog block from its schematic, which the Source column calls "extracted core1". The controller ran as its RTL under Icarus inside ngspice. Rows marked pending have no bench in that run and will be filled from the next full run. Since that run the controller has gained the fast rule, and its co-simulation delay has gone from 1 ns to the 1.36 ns of the routed controller (controller flow document).
 
 .. list-table::
    :header-rows: 1

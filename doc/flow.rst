@@ -23,7 +23,7 @@ Flow settings
      - the flow repairs hold at the fast corner with some margin
    * - die and core
      - 290 um square die, core from 20 um to 270 um
-     - the platform's power ring needs a core of at least 100 um, 20 um inside the die; 1,420 cells after synthesis fill about a third of it
+     - the platform's power ring needs a core of at least 100 um, 20 um inside the die; 1,362 cells after synthesis fill about a third of it
    * - clock tree
      - at most 8 sinks a cluster, buffers every 100 um
      - the Liberty fanout limit of 8 binds the clock tree as well
@@ -94,7 +94,7 @@ The flow reports one path per path group, the worst over both corners, so a grou
 Results
 -------
 
-The figures below come from ``signoff sim signoff/orcif.toml flow --out build/dev_flow`` on commit 483d24d (2026-12-23), the routed layout of the controller at the flow's slow and fast Liberty corners. An earlier run of ``flow/run.sh`` alone on the same inputs gave the same figures.
+The figures below come from ``signoff sim signoff/orcif.toml flow --out build/dev_flow2`` on commit d2f3223 (2026-12-23), the routed layout of the controller with its fast overrange rule, at the flow's slow and fast Liberty corners.
 
 .. list-table::
    :header-rows: 1
@@ -106,24 +106,26 @@ The figures below come from ``signoff sim signoff/orcif.toml flow --out build/de
      - 0
      - flow_clean, met
    * - worst setup slack, slow corner, derated
-     - 38.99 ns (PH against its 10 ns output delay in the EV domain)
+     - 38.995 ns (PH against its 10 ns output delay in the EV domain)
      - flow_setup, met
    * - worst hold slack, fast corner, derated
-     - 0.085 ns (``queue_count`` to ``queue`` in the clock domain)
+     - 0.085 ns (clock domain)
      - flow_hold, met
-   * - slowest output path, slow corner
-     - 1.257 ns, CLK to RSEL
+   * - slowest output path, slow corner, derated
+     - 1.361 ns, CLK to RSEL through ``range_q``
      -
    * - cells after synthesis
-     - 1,420, of which 157 flip-flops
+     - 1,362, of which 163 flip-flops
      -
    * - run time
-     - 9.4 minutes on 2 cores, 16 minutes of CPU
+     - 9.2 minutes on 2 cores, 15 minutes of CPU
      -
 
-The worst setup path of the clock domain, ``range_q`` to ``range_late`` on the falling edge, has 124 ns of slack, and the Gray bus arrives 49.4 ns inside its 50 ns bound. The flow added 311 buffers in its timing repair, 191 of them hold buffers on 137 endpoints after the clock tree. The flow does not run the PDK's KLayout DRC or LVS on the controller, and the figures are the flow's own.
+The worst setup path of the clock domain, ``range_q`` to ``range_late`` on the falling edge, has 124 ns of slack, and the Gray bus arrives 49.4 ns inside its 50 ns bound. The flow added 332 buffers in its timing repair, 223 of them hold buffers on 151 endpoints after the clock tree. The flow does not run the PDK's KLayout DRC or LVS on the controller, and the figures are the flow's own.
+
+An earlier run on commit 483d24d, before the fast rule was added to the RTL, gave 0 violations, 38.995 ns, 0.085 ns and an output delay of 1.257 ns (CLK to RSEL), with 1,420 cells. ``flow/run.sh`` alone on those inputs gave the same figures.
 
 Co-simulation delay
 -------------------
 
-The ``d_cosim`` instance of ``spice/ctrl_cosim.spice`` delays every controller output by the slowest output path of the routed controller at the slow corner, 1.26 ns (1.257 ns from CLK to RSEL through ``range_q``, flow bench run above). The input bridges keep their 1 ps and the output bridges their 1 ns edges, as before.
+The ``d_cosim`` instance of ``spice/ctrl_cosim.spice`` delays every controller output by the slowest output path of the routed controller at the slow corner, 1.36 ns (1.361 ns from CLK to RSEL through ``range_q``, flow bench run above). The input bridges keep their 1 ps and the output bridges their 1 ns edges, as before.

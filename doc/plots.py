@@ -30,7 +30,7 @@ def pyplot():
 
 def save(figure, name):
     path = DOC / name
-    figure.savefig(path, dpi=100)
+    figure.savefig(path, dpi=100, metadata={"Software": "doc/plots.py"})
     pyplot().close(figure)
     print(f"wrote {path.relative_to(ROOT)} ({path.stat().st_size // 1024} kB)")
 

@@ -12,12 +12,12 @@ ain [%vd(CLK VSS) %vd(RST_N VSS) %vd(FORCE VSS) %vd(FRANGE VSS) %vd(EV VSS)]
 + [dclk drst_n dforce dfrange dev] ctrl_in
 .model ctrl_in adc_bridge in_low={vddd/2} in_high={vddd/2} rise_delay=1p fall_delay=1p
 
-* the output delay is the slowest output path of the routed controller at the slow corner, 1.257 ns from
-* CLK to RSEL (out_delay_ns of the flow bench, signoff sim signoff/orcif.toml flow, commit 483d24d, 2026-12-23)
+* the output delay is the slowest output path of the routed controller at the slow corner, 1.361 ns from
+* CLK to RSEL (out_delay_ns of the flow bench, signoff sim signoff/orcif.toml flow, commit d2f3223, 2026-12-23)
 * it sits here and not in the input bridges because d_cosim warns of an impossible delay when its own is shorter
 * d_cosim pairs these lists with the wrapper's inputs and outputs in declaration order
 acore [dclk drst_n dforce dfrange dev] [dph drsel dhold drestore devt drange dovr dxflag] ctrl_logic
-.model ctrl_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/ctrl.vvp"] delay=1.26n
+.model ctrl_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/ctrl.vvp"] delay=1.36n
 
 * outputs at VDDD level
 aout [dph drsel dhold drestore devt drange dovr dxflag]
