@@ -451,7 +451,7 @@ Nonlinearity
 
 .. image:: nonlinearity.png
 
-The reading at each lin point against the one-point fit of its range (10 nA in range 1, 1 uA in range 2), with the specification's 2% drawn dashed. The points below 10 nA are read from the OUT ramp, the others from event periods. The figure in the repository comes from a development run of the lin testbench at tt alone (``signoff sim signoff/orcif.toml lin --corner tt --out build/dev_lin``, commit a76b7a3, 2026-12-23, extracted core1, nonlin_pct 1.115%, 776 CPU s). The four-corner figure is made with ``make plots`` from the lin runs of the next full run.
+The reading at each lin point against the one-point fit of its range (10 nA in range 1, 1 uA in range 2), with the specification's 2% drawn dashed. The points below 10 nA are read from the OUT ramp, the others from event periods. The figure in the repository comes from a development run of the lin testbench at tt alone (``signoff sim signoff/orcif.toml lin --corner tt --out build/dev_lin``, commit a76b7a3, 2026-12-23, extracted core1, nonlin_pct 1.115%, 776 CPU s), plotted by ``python3 doc/plots.py nonlinearity build/dev_lin --corners tt``. The four-corner figure is made with ``make plots`` from the lin runs of the next full run.
 
 Event waveform at a swap
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -465,14 +465,14 @@ Rate against current
 
 .. image:: rate.png
 
-The event rate of each range over the currents where the range rules keep it, from the Python model at its nominal parameters (C1 = 100 fF, C2 = 1 pF, mirror ratio 10, break time 8 ns, Gm1 = 150 uS, no injection or leakage), with the points of the same lin run at tt as the nonlinearity figure (extracted core1). The lin testbench reports each reading against the one-point fit of its range, so its points are drawn on the model's rate at the fit current (10 nA in range 1, 1 uA in range 2). Made by ``python3 doc/plots.py rate build/dev_lin`` on commit 677228d (2026-12-23). The figure of the next full run takes the model's parameters extracted at tt by the model testbench.
+The event rate of each range over the currents where the range rules keep it, from the Python model at its nominal parameters (C1 = 100 fF, C2 = 1 pF, mirror ratio 10, break time 8 ns, Gm1 = 150 uS, no injection or leakage), with the points of the same lin run at tt as the nonlinearity figure (extracted core1). The lin testbench reports each reading against the one-point fit of its range, so its points are drawn on the model's rate at the fit current (10 nA in range 1, 1 uA in range 2). Made by ``python3 doc/plots.py rate build/dev_lin`` on commit ebd907e (2026-12-23). The figure of the next full run takes the model's parameters extracted at tt by the model testbench.
 
 Range hysteresis
 ~~~~~~~~~~~~~~~~
 
 .. image:: hysteresis.png
 
-The range chosen by the controller's rules in the closed-loop model (``model/autorange.py`` with ``model/rules.py``) while the input rises from 30 nA to 150 nA and falls back along a logarithmic ramp of 20 ms, slow against the 156 us range-2 period at the down threshold. At nominal parameters the model switched up at 76.9 nA and down at 62.1 nA, a hysteresis of 19.3% of the up-switch current. Made by ``python3 doc/plots.py hysteresis`` on commit 677228d (2026-12-23), from the model alone. The row hysteresis is judged by the hyst testbench with gains from transistor runs at each corner, not by this figure.
+The range chosen by the controller's rules in the closed-loop model (``model/autorange.py`` with ``model/rules.py``) while the input rises from 30 nA to 150 nA and falls back along a logarithmic ramp of 20 ms, slow against the 156 us range-2 period at the down threshold. At nominal parameters the model switched up at 76.9 nA and down at 62.1 nA, a hysteresis of 19.3% of the up-switch current. Made by ``python3 doc/plots.py hysteresis`` on commit ebd907e (2026-12-23), from the model alone. The row hysteresis is judged by the hyst testbench with gains from transistor runs at each corner, not by this figure.
 
 core1 layout
 ~~~~~~~~~~~~
