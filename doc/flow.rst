@@ -23,13 +23,13 @@ Flow settings
      - the flow repairs hold at the fast corner with some margin
    * - die and core
      - 290 um square die, core from 20 um to 270 um
-     - the platform's power ring needs a core of at least 100 um, 20 um inside the die; 1,362 cells after synthesis fill about a third of it
+     - the platform's power ring needs a core of at least 100 um, 20 um inside the die, and 1,362 cells after synthesis fill about a third of it
    * - clock tree
      - at most 8 sinks a cluster, buffers every 100 um
      - the Liberty fanout limit of 8 binds the clock tree as well
    * - fill
      - ``sg13g2_fill_1`` and ``sg13g2_fill_2`` only
-     - decap cells next to the fill break Metal1 spacing
+     - the PDK's DRC flags the platform's decap cells in the fill (Metal1 spacing, rule M1.b)
    * - seed
      - ``OR_SEED = 1``
      - repeatable detailed routing
@@ -57,11 +57,11 @@ Constraints
    * - CLK to EV
      - false path: the falling-edge range copy and the host inputs reach the tag register, which the clock domain reads a clock later
    * - EV to CLK
-     - at most 50 ns (one EV period) of data path for the Gray count into its two-flop synchroniser, no hold check; the tag register and the EV level seen by its own synchroniser are false paths
+     - at most 50 ns (one EV period) of data path for the Gray count into its two-flop synchroniser, and no hold check. The tag register and the EV level seen by its own synchroniser are false paths.
    * - derate
      - ``set_timing_derate -early 0.95 -late 1.05``
 
-The tag register is named in the SDC by the output pins of its flip-flops, because OpenSTA of this installation crashes while it seeds clock arrivals when a net is named in ``-through``.
+The tag register is named in the SDC by the output pins of its flip-flops, because the timer inside this installation's OpenROAD crashed (signal 11, while seeding clock arrivals) when the tag nets were named in ``-through``.
 
 Flow bench
 ----------
@@ -85,7 +85,7 @@ The command bench ``flow`` (``flow/flow_bench.py``) runs ``flow/run.sh`` in its 
      - flow_hold (at least 0)
    * - ``out_delay_ns``
      - OpenSTA on the routed netlist with its parasitics, slow corner
-     - none; sets the controller's delay in the co-simulation
+     - none (it sets the controller's delay in the co-simulation)
 
 The flow reports one path per path group, the worst over both corners, so a group whose worst path lies at the other corner would hide a figure. The bench therefore accepts a slack only where the flow's own worst slack over both corners (``6_report.json``) equals it, and then prints the unrounded value from there. A missing report, a missing section, an unparsed slack line, a failed flow step or a failed OpenSTA run makes the bench exit non-zero. The report reading is tested on excerpts in ``tests/cases/flow``.
 

@@ -21,7 +21,7 @@ export PLACE_DENSITY = 0.6
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
 
-# decap cells break Metal1 spacing next to the fill
+# fill cells alone, since the PDK's DRC flags decap cells in the fill (M1.b)
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 
 export OR_SEED = 1
