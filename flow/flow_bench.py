@@ -164,9 +164,9 @@ def main():
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", ".")).resolve()
     work = folder / "flow"
     try:
-        run = subprocess.run(["bash", str(ROOT / "flow" / "run.sh"), str(work)],
-                             stdout=open(folder / "flow.log", "w"), stderr=subprocess.STDOUT,
-                             timeout=3600)
+        with open(folder / "flow.log", "w") as log:
+            run = subprocess.run(["bash", str(ROOT / "flow" / "run.sh"), str(work)],
+                                 stdout=log, stderr=subprocess.STDOUT, timeout=3600)
         if run.returncode:
             raise ReportError(f"the flow exited with {run.returncode} (flow.log)")
         result = figures(work)
