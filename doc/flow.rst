@@ -129,3 +129,5 @@ Co-simulation delay
 -------------------
 
 The ``d_cosim`` instance of ``spice/ctrl_cosim.spice`` delays every controller output by the slowest output path of the routed controller at the slow corner, 1.36 ns (1.361 ns from CLK to RSEL through ``range_q``, flow bench run above). The input bridges keep their 1 ps and the output bridges their 1 ns edges, as before.
+
+With the 1.36 ns delay the conv testbench at tt gave charge errors of 0.8074% in range 1 and -0.4415% in range 2 (``signoff sim signoff/orcif.toml conv --corner tt``, commit ebd907e, 2026-12-23, extracted core1, 188 CPU s). A run with 1.26 ns on the controller before the fast rule gave 0.8074% and -0.4405% (commit 3b055f3, 182 CPU s), and the clean-clone CI run with 1 ns gave 0.81% at tt.
