@@ -36,7 +36,7 @@ Block diagram
    * - cg, mirror
      - regulated common gate holding IIN at VREFL in range 2, and the cascoded 10:1 NMOS mirror
    * - disc
-     - preamplifier, gain stage and latch; compares OUT with VREFL falling in range 1 and with VREFH rising in range 2
+     - preamplifier, gain stage and latch, comparing OUT with VREFL falling in range 1 and with VREFH rising in range 2
    * - drv
      - break-before-make drive of the swap, precharge and steering switches
    * - lsup, lsdn, por
