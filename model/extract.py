@@ -1,8 +1,5 @@
-import math
-import os
 import sys
 from dataclasses import dataclass
-from pathlib import Path
 
 from model import converter, spice
 from model.params import Params
@@ -78,7 +75,7 @@ def run_blocks():
     fields = {"MIRROR_CURRENTS": " ".join(f"{current:g}" for current in MIRROR_CURRENTS)}
     _, output, cpu = spice.run("blocks", BLOCKS, fields)
     names = [f"mirror_{kind}_{n}" for n in range(len(MIRROR_CURRENTS)) for kind in ("in", "out")]
-    names += ["ota_from_input", "ota_from_output", "cap_c1", "cap_c2", "inoise_total"]
+    names += ["bias_idisc", "ota_from_input", "ota_from_output", "cap_c1", "cap_c2", "inoise_total"]
     return read_blocks(spice.values(output, names)), cpu
 
 
@@ -86,6 +83,8 @@ def read_blocks(found):
     # the OTA output is held through 1 MOhm: with the input driven it reads Gm1 (R || Rout), with
     # the hold source driven it reads Rout / (R + Rout)
     hold = 1e6
+    if not found["bias_idisc"] > 1e-7:
+        raise ExtractionError(f"the bias gives {found['bias_idisc']:.3g} A to the discriminator: it has not started")
     share = found["ota_from_output"]
     if not 0 < share < 1:
         raise ExtractionError(f"OTA output share {share} is not between 0 and 1")
@@ -194,17 +193,17 @@ def dark_leakage(data, segment, c1, a0):
     return -c1 * slope / (1 - (1 + SENSOR / c1) / a0)
 
 
-def parameters(blocks, data, charge1, charge2, dark, corner):
+def parameters(blocks, data, charge1, charge2, corner, source, dark=None):
     # tbreak is the mean of both ranges' events; the charge per event of each range then
-    # follows from its period, and qinj is what it holds beyond C x 1 V
-    ileak = dark_leakage(data, dark, blocks["c1"], blocks["a0"])
+    # follows from its period, and qinj is what it holds beyond C x 1 V. Without a dark ramp
+    # Ileak stays 0
+    ileak = dark_leakage(data, dark, blocks["c1"], blocks["a0"]) if dark else 0.0
     delays = break_delay(data, charge1) + break_delay(data, charge2)
     tbreak = sum(delays) / len(delays)
 
     probe = Params(c1=blocks["c1"], c2=blocks["c2"], mirror=blocks["mirror"], tbreak=tbreak,
                    gm1=blocks["gm1"], qinj1=0.0, qinj2=0.0, ileak=ileak, a0=blocks["a0"], cs=SENSOR,
-                   swing=SWING, noise_v=blocks["noise_v"], corner=corner,
-                   source="block runs and converter segments of the model bench")
+                   swing=SWING, noise_v=blocks["noise_v"], corner=corner, source=source)
     period1 = segment_period(data, charge1)
     period2 = segment_period(data, charge2)
     q1 = (charge1.current + ileak) * (period1 - tbreak)
@@ -233,3 +232,4 @@ def report_parameters(params):
         ("jitter_est_10n_ns", converter.jitter(params, 10e-9, 1) * 1e9),
         ("jitter_est_1u_ns", converter.jitter(params, 1e-6, 2) * 1e9),
     ]
+

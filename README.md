@@ -62,6 +62,7 @@ That run spent 10,804 CPU seconds of ngspice, above the budget of 10,000 s (open
 | core1 layout | Magic Tcl | `layout/core1.tcl`, described in `doc/core1_layout.rst`, judged by `signoff/core1.toml` |
 | ctrl | SystemVerilog | `rtl/ctrl.sv`, described in `doc/controller.rst` |
 | ctrl, placed and routed | stock OpenROAD flow | `flow/config.mk`, `flow/ctrl.sdc`, `flow/run.sh`, described in `doc/flow.rst` |
+| model | Python | `model/`, described in `doc/model.rst`, judged by the model and hyst benches |
 
 The controller runs inside the transistor benches as ngspice d_cosim under Icarus (`spice/ctrl_cosim.spice`), with bridges only at the VDDD boundary. Everything on VDDA is transistors.
 
@@ -81,6 +82,8 @@ The project needs these tools on the PATH: xschem, ngspice 45 (with its XSPICE c
 | `make floor-mismatch` | five mismatch samples of the floor bench at ff_hot, outside CI (`doc/floor_mismatch.rst`) |
 | `make swapwave` | the waveform run of the datasheet's swap figure, outside CI |
 | `make plots` | the datasheet's figures from a full run's folder (`LIN_RUN`) and the swapwave run; needs matplotlib (`pip install matplotlib`) |
+| `make sweep` | the model's six-decade sweep with the controller's rules, on parameters from the model bench at tt, outside CI (`doc/model.rst`) |
+| `make rebuild` | the model's exponential current rebuilt from its event train, on the same parameters, outside CI (`doc/model.rst`) |
 | `bash .ci/run` | what CI runs: installs, builds, `make test`, then `signoff run` on each configuration, the pending list and each bench run's CPU time |
 
 ## Open items
