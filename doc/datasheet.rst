@@ -465,7 +465,7 @@ Rate against current
 
 .. image:: rate.png
 
-The event rate of each range over the currents where the range rules keep it, from the Python model, with the points of the same lin run at tt as the nonlinearity figure (extracted core1). The model's parameters were extracted at tt by the model testbench (``signoff sim signoff/orcif.toml model --corner tt --out build/dev_model``, commit a9436ee, 2026-12-23, extracted core1, 453 CPU s), which gave C1 = 99.96 fF, C2 = 0.9996 pF, a mirror ratio of 9.98 to 9.99, a break time of 8.59 ns, Gm1 = 204 uS and model_agreement 0.33% at tt. The lin testbench reports each reading against the one-point fit of its range, so its points are drawn on the model's rate at the fit current (10 nA in range 1, 1 uA in range 2). Made by ``python3 doc/plots.py rate build/dev_lin --params build/dev_model/spec/model/tt/params.json`` on commit 38d695e (2026-12-23).
+The event rate of each range over the currents where the range rules keep it, from the Python model (Behavioural model document), with the points of the same lin run at tt as the nonlinearity figure (extracted core1). The model's parameters were extracted at tt by the model testbench (``signoff sim signoff/orcif.toml model --corner tt --out build/dev_model``, commit a9436ee, 2026-12-23, extracted core1, 453 CPU s), which gave C1 = 99.96 fF, C2 = 0.9996 pF, a mirror ratio of 9.98 to 9.99, a break time of 8.59 ns, Gm1 = 204 uS and model_agreement 0.33% at tt. The lin testbench reports each reading against the one-point fit of its range, so its points are drawn on the model's rate at the fit current (10 nA in range 1, 1 uA in range 2). Made by ``python3 doc/plots.py rate build/dev_lin --params build/dev_model/spec/model/tt/params.json`` on commit 38d695e (2026-12-23).
 
 Range hysteresis
 ~~~~~~~~~~~~~~~~
