@@ -441,7 +441,7 @@ The present figures come from one run of ``.ci/run`` on a clean clone on 2026-12
      - RTL, Icarus
      - met
 
-The verdict of that run was SIGNOFF OPEN: every row that failed is on the pending list (``signoff/pending``) with its reason. The charge errors of about 10% at ss_hot, ss_cold and ff_hot follow the MIM capacitor corners, which move C1 and C2 together and so leave the gain ratio alone. The nonlinearity miss at ss_hot is the range-1 ramp reading at 1 nA and 3 nA. Every range-2 point is within 1.4% at every corner. The range-change rows miss because the range-1 replica source follows the bias current rather than the input at the hot corners, and at ss_cold IIN leaves VREFL at the up-switch (regulated common gate document).
+The verdict of that run was SIGNOFF OPEN: every row that failed is on the pending list (``signoff/pending``) with its reason. The pending rows have benches now. The model and hyst benches met hysteresis, steady_range and model_agreement at all four corners in development runs (Behavioural model document), the logic bench met logic_bench and logic_reset (controller document), and the flow bench met the three flow rows (controller flow document). Their figures enter this table from the next full run. The charge errors of about 10% at ss_hot, ss_cold and ff_hot follow the MIM capacitor corners, which move C1 and C2 together and so leave the gain ratio alone. The nonlinearity miss at ss_hot is the range-1 ramp reading at 1 nA and 3 nA. Every range-2 point is within 1.4% at every corner. The range-change rows miss because the range-1 replica source follows the bias current rather than the input at the hot corners, and at ss_cold IIN leaves VREFL at the up-switch (regulated common gate document).
 
 Figures
 -------

@@ -39,7 +39,7 @@ The figures come from one run of `.ci/run` on a clean clone with an empty HOME o
 | overrange_recovery (own row) | 20% | 7.19% | 16.55% | 18.43% | 17.69% | extracted core1 | met |
 | controller_rules (own row) | 0 | 0 | | | | RTL, Icarus | met |
 
-The hysteresis, steady_range and model_agreement rows come from the model and hyst benches, which were added after that run and met their rows at all four corners in dev runs (document Behavioural model). The logic and flow rows were not part of that run, and the flow rows were met in a dev run of the flow bench (`doc/flow.rst`). The planted start-up fault was caught by the bias_startup row, and the layout fault of core1 by LVS.
+The hysteresis, steady_range and model_agreement rows come from the model and hyst benches, which were added after that run and met their rows at all four corners in dev runs (document Behavioural model). The logic and flow rows were not part of that run either. They were met in dev runs of the logic bench (`doc/controller.rst`) and the flow bench (`doc/flow.rst`). The planted start-up fault was caught by the bias_startup row, and the layout fault of core1 by LVS.
 
 That run spent 10,804 CPU seconds of ngspice, above the budget of 10,000 s (open in `signoff/pending`), and took about 27 minutes on 8 cores. The CPU time of each bench and how the windows, steps and tolerances were chosen are in the note CI budget.
 
