@@ -4,7 +4,7 @@ XSCHEM_CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(patsubst %,build/xschem/%.spice,$(XSCHEM_CELLS))
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: all netlist rtl layout sim test signoff autorange crossings floor-mismatch sweep rebuild clean
+.PHONY: all netlist rtl layout sim test signoff flow autorange crossings floor-mismatch swapwave plots sweep rebuild clean
 
 all: netlist rtl layout
 
@@ -49,6 +49,10 @@ test:
 signoff: all
 	signoff run signoff/orcif.toml
 
+# stock OpenROAD flow of the controller, with its violations, slacks and slowest output
+flow:
+	signoff sim signoff/orcif.toml flow --out build/flow
+
 # outside CI; results are recorded in the auto-ranging and crossings documents
 autorange: all
 	signoff sim bench/longruns.toml autorange_up autorange_step --corner tt -j 2 --out build/autorange
@@ -56,6 +60,21 @@ autorange: all
 CROSSINGS := ss_cold_high,ff_hot_low,tt_cold,tt_hot,ss_cold_rc_fast,ff_hot_rc_slow
 crossings: all
 	signoff sim bench/longruns.toml disc startup loop conv --corner $(CROSSINGS) -j 4 --out build/crossings
+
+# waveform of the swap figure, outside CI
+swapwave: all
+	signoff sim bench/longruns.toml swapwave --corner tt --out build/swapwave
+
+# datasheet figures from a full run (lin at four corners, the model's parameters at tt) and the
+# swapwave run; needs matplotlib
+LIN_RUN ?= build/signoff/orcif
+SWAP_RUN ?= build/swapwave
+MODEL_PARAMS ?= $(LIN_RUN)/spec/model/tt/params.json
+plots:
+	$(PYTHON) doc/plots.py nonlinearity $(LIN_RUN)
+	$(PYTHON) doc/plots.py swap $(SWAP_RUN)
+	$(PYTHON) doc/plots.py rate $(LIN_RUN) --params $(MODEL_PARAMS)
+	$(PYTHON) doc/plots.py hysteresis --params $(MODEL_PARAMS)
 
 # five mismatch samples of the floor bench at ff_hot, outside CI; result in doc/floor_mismatch.rst
 floor-mismatch: all

@@ -196,3 +196,8 @@ The model and hyst benches are command benches, each with a block run of a few s
      - 7 + 144
 
 At four corners, with the mirror fault's reruns of hyst at four corners, they add about 1,900 s and 1,200 s to CI.
+
+Controller flow
+---------------
+
+The flow bench runs no ngspice, so it adds nothing to the budget above, but it lengthens CI. Two ``signoff sim signoff/orcif.toml flow`` runs on this machine (commits 483d24d and d2f3223, 2026-12-23) took 9.4 and 9.2 minutes with the flow on 2 cores and 16 and 15 minutes of CPU, all of it OpenROAD and Yosys. Its effect on the length of a whole ``.ci/run`` has not been measured yet.
