@@ -59,3 +59,29 @@ Range-2 phase margin
 --------------------
 
 The same dev copy of the loop deck, with the C2 switches as ten copies of the C1 switches (ten 0.3 um sw on the S side, ten tg on the OUT side), gives a range-2 phase margin of 110.0, 93.8, 109.6 and 105.8 degrees at tt, ss_hot, ss_cold and ff_hot, with crossovers of 19.8, 28.3, 15.4 and 26.4 MHz (schematic).
+
+Budget of 300 ns
+----------------
+
+The swap-disturbance budget is now S back within 1 mV of its level before the swap within 300 ns (30% of the shortest period), since charge on S is conserved and the settling matters only where it reaches the next crossing. The swapwave deck (``make swapwave``, with ``bench/swap_post.py`` as its post script) measures it from the EV edge of each swap, against S averaged over 60 to 10 ns before the edge, and reports the worst swap in each range: range 1 at 100 nA from 22 to 25 us and range 2 at 10 uA from 31 to 34 us, 20 ns maximum step.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Range 1, 100 nA
+     - Range 2, 10 uA
+   * - tt
+     - 225 ns
+     - 174 ns
+   * - ss_hot
+     - 190 ns
+     - 66 ns
+   * - ss_cold
+     - 287 ns
+     - 82 ns
+   * - ff_hot
+     - 188 ns
+     - 105 ns
+
+The figures come from ``signoff sim bench/longruns.toml swapwave --corner tt,ss_hot,ss_cold,ff_hot`` on commit a794193 (schematic leaves, extracted core1), with the post script run on the same waveforms. Every corner meets the 300 ns budget. The range-1 case at ss_cold leaves the least room (13 ns).
