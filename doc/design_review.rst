@@ -16,7 +16,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - Range 1 at 0.9 uA gives events near 8 MHz. A two-flop synchroniser of PHASE aliases them, four seen periods never total 20 clocks, and the converter stays in range 1 reading about 15 nA. Windows recur near 16 and 24 MHz.
      - serious
      - The event domain keeps a Gray-coded event counter that the clock domain synchronises, so the up rule works on exact counts at any rate.
-     - ``tests/rtl/ctrl_tb.sv`` (event trains at 4, 7.5, 8, 8.5, 16 and 20 MHz, each switching up within 2 us), run by ``make test``; the ``logic`` bench (row logic_bench) replays the model's trains at the same rates into the RTL. The whole-circuit run at 0.9 uA with the clock running is not built yet (open item).
+     - ``tests/rtl/ctrl_tb.sv`` (event trains at 4, 7.5, 8, 8.5, 16 and 20 MHz, each switching up within 2 us), run by ``make test``; the ``logic`` bench (row logic_bench) replays the model's trains at the same rates into the RTL. The whole-circuit run at 0.9 uA with the clock running is `make autorange` (auto-ranging document).
    * - R2
      - RST_N held low for 100 us with 10 nA flowing lets OUT run past VREFL to its rail. At release EV is already high, no edge comes, and the converter never recovers. Power-up with VDDA first, an input above range 2 and a bench started from a DC operating point end the same way.
      - serious
@@ -31,7 +31,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - At 10 uA, ss_hot, the OTA sources about 1.1 uA through C2, so S sits Iout/Gm1 below VREFL at every crossing and each event carries 1.1 to 2.6% more charge, breaking top_rate and nonlinearity.
      - serious
      - Gm1 of at least 150 uS at every corner; the swap switches open directly from EV, so the lost charge is set by crossing-to-break alone. The model carries Iout/Gm1 and the break time.
-     - ``lin`` bench (rows top_rate and nonlinearity) at every corner. The model bench is not built yet (open item).
+     - ``lin`` bench (rows top_rate and nonlinearity) at every corner. The ``model`` bench takes Gm1 and the break delay from its block and converter runs at each corner and compares the model with five transistor points (row model_agreement).
    * - R5
      - A 10:1 mirror of one output and ten input units of 100 um2 has a ratio sigma of 1.8%, so 20 samples stay within 5% only about three times in four.
      - serious
@@ -56,7 +56,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - The claim that OUT does not jump at a range change is untrue.
      - minor
      - The charge discarded at a change stays within 100 fC at an up-switch and 1 pC at a down-switch, and the model counts it.
-     - Model bench, not built yet (open item).
+     - ``make sweep`` (six decades with the controller's rules and the range-change losses, model) and the ``hyst`` bench, which runs the model's closed loop with the controller's rules (rows hysteresis and steady_range); results in the model document.
    * - R10
      - Settling to 0.1% in 300 ns in range 1 needs about 0.5 mS of gm and is not what matters, since charge on S is conserved.
      - minor
@@ -151,7 +151,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - With FORCE low and the clock running, the first cut cycles between the ranges after a down-switch, because IIN sits at 1.27 V in range 2 and closing T1 dumps the sensor's surplus charge onto C1.
      - serious
      - IIN held at VREFL in range 2 by the regulated common gate (R17, R23).
-     - Auto-ranging whole-circuit runs up and down (open items ``dr1_whole_circuit`` and ``autorange_runs``).
+     - Auto-ranging whole-circuit runs up and down (``make autorange``, results in the auto-ranging document).
    * - R29
      - Drawn, core1 gave range-1 events 3.2% above 100 fC at tt, because the complement swap gate coupled 0.52 fF onto the S-side plate of each C1 and its whole swing stayed on the outgoing plate.
      - serious
