@@ -82,15 +82,15 @@ floor-mismatch: all
 
 # the model with parameters from one extraction at tt (the model bench), outside CI; results in
 # the model document
-MODEL_PARAMS := build/model_tt/spec/model/tt/params.json
-$(MODEL_PARAMS): | all
+SWEEP_PARAMS := build/model_tt/spec/model/tt/params.json
+$(SWEEP_PARAMS): | all
 	signoff sim signoff/orcif.toml model --corner tt --out build/model_tt
 
-sweep: $(MODEL_PARAMS)
-	set -o pipefail; $(PYTHON) -m model.sweep $(MODEL_PARAMS) | tee build/sweep.txt
+sweep: $(SWEEP_PARAMS)
+	set -o pipefail; $(PYTHON) -m model.sweep $(SWEEP_PARAMS) | tee build/sweep.txt
 
-rebuild: $(MODEL_PARAMS)
-	set -o pipefail; $(PYTHON) -m model.rebuild $(MODEL_PARAMS) | tee build/rebuild.txt
+rebuild: $(SWEEP_PARAMS)
+	set -o pipefail; $(PYTHON) -m model.rebuild $(SWEEP_PARAMS) | tee build/rebuild.txt
 
 clean:
 	rm -rf build

@@ -171,6 +171,8 @@ A second clean-clone run, of commit e61e8bb (which adds 5 fF of wire load on vth
 
 The total of the first run misses the budget by 804 s, and on a machine with 2 cores that runs 1.5 times slower it would take about 135 minutes. The largest single step up came from the loop bench, whose operating point now needs up to 1,000 Newton iterations per gmin step (note Loop operating point), and from the charge tolerance. The windows of ratio (101 us) and lin (731.5 us) changed after the step comparisons above and were not compared again at a 20 ns step. The budget is listed in ``signoff/pending`` until it is met, for example by a discriminator output stage that lets the decks go back to the default charge tolerance, or by an operating point for the loop bench that needs no long gmin stepping.
 
+A third clean-clone run, of commit 899e29a (2026-12-24), with the model, hyst, logic and flow benches and the mirror fault added, spent 19,561 CPU seconds, and its longest run took 831 s (lin at ss_cold), 69 s short of the 15-minute limit; the whole of ``.ci/run`` took 52 minutes. Per bench: ratio 3,953 s, lin 3,102 s, model 2,297 s, loop 1,766 s, ovr 1,481 s, iin 1,232 s, conv 905 s, frange 891 s, rsthold 843 s, pwrup 681 s, the mirror fault's hyst reruns 669 s, hyst 666 s, floor 581 s, supply 223 s, startup 123 s, the start-up fault's reruns 95 s and disc 53 s. Each bench that also ran at d65bfe6 took 1.3 to 1.7 times its CPU time there, while its deck changed only in the controller's fast overrange rule and the 1.36 ns co-simulation delay. The cause of that rise was not looked into. At these figures the budget is missed by nearly a factor of two, and a 2-core machine 1.5 times slower would take about four hours.
+
 Model benches
 -------------
 

@@ -202,7 +202,7 @@ Specification
 
 Every row of the specification and every row the project adds is listed below with its limit and its figure per corner. The corners are tt (3.3 V, 27 C), ss_hot (3.0 V, 105 C), ss_cold (3.0 V, -40 C) and ff_hot (3.6 V, 105 C), with the passives and VDDD following the process. A figure in parentheses was printed but not judged at that corner.
 
-The present figures come from one run of ``.ci/run`` on a clean clone on 2026-12-23, commit d65bfe6 (``signoff run signoff/orcif.toml`` and ``signoff run signoff/core1.toml``). In that run every transistor testbench simulates core1 from its capacitance-only extraction and every other analog block from its schematic, which the Source column calls "extracted core1". The controller ran as its RTL under Icarus inside ngspice. Rows marked pending have no bench in that run and will be filled from the next full run. Since that run the controller has gained the fast rule, and its co-simulation delay has gone from 1 ns to the 1.36 ns of the routed controller (controller flow document).
+The figures come from one run of ``.ci/run`` on a clean clone with an empty HOME on 2026-12-24, commit 899e29a (``signoff run signoff/orcif.toml`` and ``signoff run signoff/core1.toml``). In that run every transistor testbench simulates core1 from its capacitance-only extraction and every other analog block from its schematic, which the Source column calls "extracted core1"; the disc testbench runs the discriminator alone from its schematic. The controller ran as its RTL under Icarus inside ngspice, with the 1.36 ns output delay of the routed controller. The model rows run the Python model on parameters that the model and hyst testbenches extract from their own transistor runs at each corner. The hysteresis figure is given as the narrowest and widest band over four clock phases, both judged.
 
 .. list-table::
    :header-rows: 1
@@ -246,7 +246,7 @@ The present figures come from one run of ``.ci/run`` on a clean clone on 2026-12
      - 6.11 ns
      -
      -
-     - extracted core1
+     - schematic
      - met
    * - core1_disc_delay: the same through the extracted core alone
      - 10 ns at ss_hot
@@ -256,7 +256,7 @@ The present figures come from one run of ``.ci/run`` on a clean clone on 2026-12
      -
      - extracted core1
      - met
-   * - loop_stability: integrator phase margin, both ranges
+   * - loop_stability: integrator and cg phase margin, both ranges
      - at least 60 deg
      - 71.7 deg
      - 72.3 deg
@@ -275,11 +275,11 @@ The present figures come from one run of ``.ci/run`` on a clean clone on 2026-12
    * - nonlinearity: 1 nA to 10 uA after a one-point fit in each range
      - 2%
      - 1.12%
-     - 2.70%
-     - 1.42%
+     - 1.14%
+     - 1.00%
      - 1.25%
      - extracted core1
-     - open
+     - met
    * - top_rate: 10 uA below the range-2 slope from 100 nA
      - 2% at ss_hot
      - (1.25%)
@@ -306,7 +306,7 @@ The present figures come from one run of ``.ci/run`` on a clean clone on 2026-12
      - printed
    * - gain_ratio: range-1 over range-2 gain, 20 mismatch samples
      - 95 to 105
-     - 97.00 to 99.43
+     - 97.00 to 99.42
      -
      -
      -
@@ -314,68 +314,68 @@ The present figures come from one run of ``.ci/run`` on a clean clone on 2026-12
      - met
    * - hysteresis: (up - down switch current) / up
      - 10 to 30%
-     - pending
-     - pending
-     - pending
-     - pending
-     - model
-     - pending
+     - 17.3 to 18.3%
+     - 17.0 to 17.3%
+     - 17.1 to 18.2%
+     - 17.2 to 18.9%
+     - model, gains from extracted core1
+     - met
    * - steady_range: changes over 100 events 5% inside a threshold
      - 0
-     - pending
-     - pending
-     - pending
-     - pending
-     - model
-     - pending
+     - 0
+     - 0
+     - 0
+     - 0
+     - model, gains from extracted core1
+     - met
    * - model_agreement: model against transistor rate, five currents
      - 3%
-     - pending
-     - pending
-     - pending
-     - pending
-     - model
-     - pending
+     - 0.60%
+     - 0.81%
+     - 0.70%
+     - 0.71%
+     - model and extracted core1
+     - met
    * - logic_bench: controller against the model
      - 0
-     - pending
+     - 0
      -
      -
      -
      - RTL, Icarus
-     - pending
+     - met
    * - logic_reset: outputs unknown after reset
      - 0
-     - pending
+     - 0
      -
      -
      -
      - RTL, Icarus
-     - pending
+     - met
    * - flow_clean: routing DRC and antenna violations
      - 0
-     - pending
+     - 0
      -
      -
      -
      - routed ctrl
-     - pending
+     - met
    * - flow_setup: worst setup slack, slow Liberty corner, 5% derate
      - at least 0 ns
-     - pending
+     - 39.0 ns
      -
      -
      -
      - routed ctrl
-     - pending
+     - met
    * - flow_hold: worst hold slack, fast Liberty corner, 5% derate
      - at least 0 ns
-     - pending
+     - 0.085 ns
      -
      -
      -
      - routed ctrl
-     - pending
+     - met
    * - range_change_iin (own row): IIN excursion at a FRANGE step, 72 nA
      - 10 mV
      - 10.2 mV
@@ -426,10 +426,10 @@ The present figures come from one run of ``.ci/run`` on a clean clone on 2026-12
      - met
    * - overrange_recovery (own row): five periods at 5 uA after 20 uA
      - 20%
-     - 7.19%
+     - 7.21%
      - 16.55%
      - 18.43%
-     - 17.69%
+     - 17.62%
      - extracted core1
      - met
    * - controller_rules (own row): failures of the controller's own bench
@@ -441,7 +441,9 @@ The present figures come from one run of ``.ci/run`` on a clean clone on 2026-12
      - RTL, Icarus
      - met
 
-The verdict of that run was SIGNOFF OPEN: every row that failed is on the pending list (``signoff/pending``) with its reason. The pending rows have benches now. The model and hyst benches met hysteresis, steady_range and model_agreement at all four corners in development runs (Behavioural model document), the logic bench met logic_bench and logic_reset (controller document), and the flow bench met the three flow rows (controller flow document). Their figures enter this table from the next full run. The charge errors of about 10% at ss_hot, ss_cold and ff_hot follow the MIM capacitor corners, which move C1 and C2 together and so leave the gain ratio alone. The nonlinearity miss at ss_hot is the range-1 ramp reading at 1 nA and 3 nA. Every range-2 point is within 1.4% at every corner. The range-change rows miss because the range-1 replica source follows the bias current rather than the input at the hot corners, and at ss_cold IIN leaves VREFL at the up-switch (regulated common gate document).
+The verdict of that run was SIGNOFF OPEN, not a sign-off: the two range-change rows failed and both are on the pending list (``signoff/pending``) with their reasons. Every other row was met, and each of the three planted faults (the bias start-up gate, the mirror's fifth output unit and the controller's up rule) was caught. ``signoff run signoff/core1.toml`` gave SIGNOFF PASS. The charge errors of about 10% at ss_hot, ss_cold and ff_hot follow the MIM capacitor corners, which move C1 and C2 together and so leave the gain ratio alone. The range-change rows miss because the range-1 replica source of cg follows the bias current rather than the input at the hot corners, and at ss_cold a reset released before the mirror is awake lets the up-switch meet a sleeping mirror (regulated common gate document).
+
+The regulated common gate crosses over at 6.90, 5.34, 6.78 and 7.12 kHz at 64 nA (tt, ss_hot, ss_cold, ff_hot, loop testbench of the same run), within the 10 kHz that its design allows there, and at 163 to 250 kHz at 10 uA with 77.8 to 82.5 degrees of margin. After a swap, S is back within 1 mV of its level before the swap in 188 to 287 ns at 100 nA in range 1 and 66 to 174 ns at 10 uA in range 2, within the 300 ns of the swap-disturbance budget (swapwave testbench at the four corners, outside CI, note Swap recovery and the T1 resistance).
 
 Figures
 -------
@@ -451,28 +453,28 @@ Nonlinearity
 
 .. image:: nonlinearity.png
 
-The reading at each lin point against the one-point fit of its range (10 nA in range 1, 1 uA in range 2), with the specification's 2% drawn dashed. The points below 10 nA are read from the OUT ramp, the others from event periods. The figure in the repository comes from a development run of the lin testbench at tt alone (``signoff sim signoff/orcif.toml lin --corner tt --out build/dev_lin``, commit a76b7a3, 2026-12-23, extracted core1, nonlin_pct 1.115%, 776 CPU s), plotted by ``python3 doc/plots.py nonlinearity build/dev_lin --corners tt``. The four-corner figure is made with ``make plots`` from the lin runs of the next full run.
+The reading at each lin point against the one-point fit of its range (10 nA in range 1, 1 uA in range 2), at the four corners, with the specification's 2% drawn dashed. The points below 10 nA are read from the OUT ramp, the others from event periods. The worst point at every corner is 10 uA. The figures come from the lin runs of the clean-clone CI run of commit 899e29a (extracted core1), plotted by ``make plots LIN_RUN=<that run's build/signoff/orcif>``.
 
 Event waveform at a swap
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
 .. image:: swap_waveform.png
 
-S, OUT and EV around the third range-1 event at 100 nA and the third range-2 event at 10 uA after a release, at tt with the range forced. At the range-1 swap S dips by 40 mV, because closing the incoming capacitor pulls its OUT plate down by 1 V, and the sensor gives part of an event to S and takes it back over a few hundred nanoseconds, which bends the start of the OUT ramp. Charge is conserved, so the period is not affected as long as the tail ends well inside it (note Swap recovery and the T1 resistance). At the range-2 swap S is kicked 240 mV up and 106 mV down within a few nanoseconds. Measured against its mean level 60 ns to 5 ns before the EV edge, S was back within 1 mV 222 ns after the edge in range 1 and 218 ns after it in range 2, against the 300 ns that the swap-disturbance budget of ORCIF architecture (section Budgets) allows. The figure comes from ``bench/swapwave.sp`` (``make swapwave``, that is ``signoff sim bench/longruns.toml swapwave --corner tt --out build/swapwave``, commit c533845, 2026-12-23, extracted core1, 20 ns maximum step, 273 CPU s), plotted by ``python3 doc/plots.py swap build/swapwave``. The testbench runs outside CI.
+S, OUT and EV around the third range-1 event at 100 nA and the third range-2 event at 10 uA after a release, at tt with the range forced. At the range-1 swap S dips by 40 mV, because closing the incoming capacitor pulls its OUT plate down by 1 V, and the sensor gives part of an event to S and takes it back over a few hundred nanoseconds, which bends the start of the OUT ramp. Charge is conserved, so the period is not affected as long as the tail ends well inside it (note Swap recovery and the T1 resistance). At the range-2 swap S is kicked 240 mV up and 106 mV down within a few nanoseconds. Measured against its mean level 60 ns to 10 ns before the EV edge by ``bench/swap_post.py``, S was back within 1 mV 225 ns after the edge in range 1 and 174 ns after it in range 2 at tt, against the 300 ns that the swap-disturbance budget allows (the other corners are given above). The figure comes from ``bench/swapwave.sp`` (``signoff sim bench/longruns.toml swapwave --corner tt,ss_hot,ss_cold,ff_hot --out build/swapwave4``, commit a794193, 2026-12-24, extracted core1, 20 ns maximum step), plotted by ``python3 doc/plots.py swap build/swapwave4``. The testbench runs outside CI.
 
 Rate against current
 ~~~~~~~~~~~~~~~~~~~~
 
 .. image:: rate.png
 
-The event rate of each range over the currents where the range rules keep it, from the Python model (Behavioural model document), with the points of the same lin run at tt as the nonlinearity figure (extracted core1). The model's parameters were extracted at tt by the model testbench (``signoff sim signoff/orcif.toml model --corner tt --out build/dev_model``, commit a9436ee, 2026-12-23, extracted core1, 453 CPU s), which gave C1 = 99.96 fF, C2 = 0.9996 pF, a mirror ratio of 9.98 to 9.99, a break time of 8.59 ns, Gm1 = 204 uS and model_agreement 0.33% at tt. The lin testbench reports each reading against the one-point fit of its range, so its points are drawn on the model's rate at the fit current (10 nA in range 1, 1 uA in range 2). Made by ``python3 doc/plots.py rate build/dev_lin --params build/dev_model/spec/model/tt/params.json`` on commit 38d695e (2026-12-23).
+The event rate of each range over the currents where the range rules keep it, from the Python model (Behavioural model document), with the lin points at tt (extracted core1). The model's parameters are those that the model testbench extracted at tt in the clean-clone CI run of commit 899e29a (its ``spec/model/tt/params.json``), where model_agreement read 0.60%. The lin testbench reports each reading against the one-point fit of its range, so its points are drawn on the model's rate at the fit current (10 nA in range 1, 1 uA in range 2). Made by ``make plots`` on that run's folder.
 
 Range hysteresis
 ~~~~~~~~~~~~~~~~
 
 .. image:: hysteresis.png
 
-The range chosen by the controller's rules in the closed-loop model (``model/autorange.py`` with ``model/rules.py``) while the input rises from 30 nA to 150 nA and falls back along a logarithmic ramp of 20 ms, slow against the 156 us range-2 period at the down threshold. With the parameters extracted at tt (as for the rate figure) the model switched up at 77.3 nA and down at 62.7 nA, a hysteresis of 19.0% of the up-switch current. Made by ``python3 doc/plots.py hysteresis --params build/dev_model/spec/model/tt/params.json`` on commit 38d695e (2026-12-23), from the model alone. The row hysteresis is judged by the hyst testbench with gains from transistor runs at each corner, not by this figure.
+The range chosen by the controller's rules in the closed-loop model (``model/autorange.py`` with ``model/rules.py``) while the input rises from 30 nA to 150 nA and falls back along a logarithmic ramp of 20 ms, slow against the 156 us range-2 period at the down threshold. With the parameters extracted at tt (as for the rate figure) the model switched up at 77.6 nA and down at 62.4 nA, a hysteresis of 19.7% of the up-switch current. Made by ``make plots`` from the model alone. The row hysteresis is judged by the hyst testbench with gains from transistor runs at each corner, not by this figure.
 
 core1 layout
 ~~~~~~~~~~~~

@@ -6,42 +6,42 @@ The datasheet (`doc/datasheet.rst`) describes the IP as its users see it: block 
 
 ## Results
 
-The figures come from one run of `.ci/run` on a clean clone with an empty HOME on 2026-12-23, on commit d65bfe6 (`signoff run signoff/orcif.toml`, every bench at tt, ss_hot, ss_cold and ff_hot, gain_ratio with 20 mismatch samples at tt, and `signoff run signoff/core1.toml`). Every transistor bench simulates core1 from its capacitance-only extraction (`layout/core1.tcl`) and every other block from its schematic, shown as "extracted core1". The verdict was SIGNOFF OPEN, not a sign-off: the rows still open are listed in `signoff/pending` with their reasons. Pending rows have no bench in that run and are filled from the next full run. A figure in parentheses was printed but not judged at that corner.
+The figures come from one run of `.ci/run` on a clean clone with an empty HOME on 2026-12-24, on commit 899e29a (`signoff run signoff/orcif.toml`, every bench at tt, ss_hot, ss_cold and ff_hot, gain_ratio with 20 mismatch samples at tt, and `signoff run signoff/core1.toml`). Every transistor bench simulates core1 from its capacitance-only extraction (`layout/core1.tcl`) and every other block from its schematic, shown as "extracted core1". The model rows run the Python model on parameters that the model and hyst benches extract from their own transistor runs at each corner. The verdict was SIGNOFF OPEN, not a sign-off: the two range-change rows are open and listed in `signoff/pending` with their reasons. `signoff/core1.toml` gave SIGNOFF PASS. A figure in parentheses was printed but not judged at that corner. The datasheet carries the same table.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|---|
-| function_tt | 5% at tt | 0.81% | | | | extracted core1 | met |
+| function_tt | 5% at tt | 0.81% |  |  |  | extracted core1 | met |
 | function_corners | 20% | 0.81% | 10.77% | 10.76% | 10.56% | extracted core1 | met |
-| supply_current | 40 uA at tt | 33.5 uA | | | | extracted core1 | met |
-| disc_delay | 10 ns at ss_hot | | 6.11 ns | | | extracted core1 | met |
-| core1_disc_delay (core1.toml) | 10 ns at ss_hot | | 9.83 ns | | | extracted core1 | met |
+| supply_current | 40 uA at tt | 33.5 uA |  |  |  | extracted core1 | met |
+| disc_delay | 10 ns at ss_hot |  | 6.11 ns |  |  | schematic | met |
+| core1_disc_delay (core1.toml) | 10 ns at ss_hot |  | 9.83 ns |  |  | extracted core1 | met |
 | loop_stability | at least 60 deg | 71.7 deg | 72.3 deg | 72.8 deg | 67.2 deg | extracted core1 | met |
 | bias_startup | 50 us | 14.8 us | 16.6 us | 22.2 us | 9.8 us | extracted core1 | met |
-| nonlinearity | 2% | 1.12% | 2.70% | 1.42% | 1.25% | extracted core1 | open |
+| nonlinearity | 2% | 1.12% | 1.14% | 1.00% | 1.25% | extracted core1 | met |
 | top_rate | 2% at ss_hot | (1.25%) | 1.14% | (1.14%) | (1.37%) | extracted core1 | met |
-| floor_100p | 10% at ff_hot | | | | 0.58% | extracted core1 | met |
-| floor_10p (stretch, 70 C) | 10% at ff_hot | | | | 1.65% | extracted core1 | printed |
-| gain_ratio (20 samples at tt) | 95 to 105 | 97.00 to 99.43 | | | | extracted core1 | met |
-| hysteresis | 10 to 30% | pending | pending | pending | pending | model | pending |
-| steady_range | 0 | pending | pending | pending | pending | model | pending |
-| model_agreement | 3% | pending | pending | pending | pending | model | pending |
-| logic_bench | 0 | pending | | | | RTL, Icarus | pending |
-| logic_reset | 0 | pending | | | | RTL, Icarus | pending |
-| flow_clean | 0 | pending | | | | routed ctrl | pending |
-| flow_setup | at least 0 ns | pending | | | | routed ctrl | pending |
-| flow_hold | at least 0 ns | pending | | | | routed ctrl | pending |
+| floor_100p | 10% at ff_hot |  |  |  | 0.58% | extracted core1 | met |
+| floor_10p (stretch, 70 C) | 10% at ff_hot |  |  |  | 1.65% | extracted core1 | printed |
+| gain_ratio (20 samples at tt) | 95 to 105 | 97.00 to 99.42 |  |  |  | extracted core1 | met |
+| hysteresis | 10 to 30% | 17.3 to 18.3% | 17.0 to 17.3% | 17.1 to 18.2% | 17.2 to 18.9% | model, gains from extracted core1 | met |
+| steady_range | 0 | 0 | 0 | 0 | 0 | model, gains from extracted core1 | met |
+| model_agreement | 3% | 0.60% | 0.81% | 0.70% | 0.71% | model and extracted core1 | met |
+| logic_bench | 0 | 0 |  |  |  | RTL, Icarus | met |
+| logic_reset | 0 | 0 |  |  |  | RTL, Icarus | met |
+| flow_clean | 0 | 0 |  |  |  | routed ctrl | met |
+| flow_setup | at least 0 ns | 39.0 ns |  |  |  | routed ctrl | met |
+| flow_hold | at least 0 ns | 0.085 ns |  |  |  | routed ctrl | met |
 | range_change_iin (own row) | 10 mV | 10.2 mV | 29.1 mV | 302.1 mV | 23.6 mV | extracted core1 | open |
 | range_change_first_period (own row) | 5% | 8.17% | 2.81% | 37.4% | 2.06% | extracted core1 | open |
 | iin_offset (own row) | 10 mV | 2.43 mV | 3.96 mV | 2.79 mV | 2.20 mV | extracted core1 | met |
-| range1_charge (own row) | 1% at tt | 0.81% | | | | extracted core1 | met |
+| range1_charge (own row) | 1% at tt | 0.81% |  |  |  | extracted core1 | met |
 | reset_recovery (own row) | 20% | 0.79% | 10.77% | 10.74% | 9.24% | extracted core1 | met |
 | power_on_recovery (own row) | 20% | 0.81% | 10.77% | 10.75% | 9.24% | extracted core1 | met |
-| overrange_recovery (own row) | 20% | 7.19% | 16.55% | 18.43% | 17.69% | extracted core1 | met |
-| controller_rules (own row) | 0 | 0 | | | | RTL, Icarus | met |
+| overrange_recovery (own row) | 20% | 7.21% | 16.55% | 18.43% | 17.62% | extracted core1 | met |
+| controller_rules (own row) | 0 | 0 |  |  |  | RTL, Icarus | met |
 
-The hysteresis, steady_range and model_agreement rows come from the model and hyst benches, which were added after that run and met their rows at all four corners in dev runs (document Behavioural model). The logic and flow rows were not part of that run either. They were met in dev runs of the logic bench (`doc/controller.rst`) and the flow bench (`doc/flow.rst`). The planted start-up fault was caught by the bias_startup row, and the layout fault of core1 by LVS.
+The three planted faults were caught in that run: the bias start-up gate by bias_startup, the mirror's fifth output unit by hysteresis (the hyst bench at every corner) and the controller's up rule by logic_bench. The layout fault of core1 was caught by LVS.
 
-That run spent 10,804 CPU seconds of ngspice, above the budget of 10,000 s (open in `signoff/pending`), and took about 27 minutes on 8 cores. The CPU time of each bench and how the windows, steps and tolerances were chosen are in the note CI budget.
+That run spent 19,561 CPU seconds of ngspice, faults included, with the longest run 831 s (lin at ss_cold), against the budget of 10,000 s (open in `signoff/pending`); the whole `.ci/run` took 52 minutes on 8 cores. Per bench: ratio 3,953 s (20 samples), lin 3,102 s, model 2,297 s, loop 1,766 s, ovr 1,481 s, iin 1,232 s, conv 905 s, frange 891 s, rsthold 843 s, hyst 666 s and its fault's reruns 669 s, pwrup 681 s, floor 581 s, supply 223 s, startup 123 s and its fault's reruns 95 s, disc 53 s. Every bench that also ran in the CI run of commit d65bfe6 took 1.3 to 1.7 times its CPU time there, although its deck changed only in the controller's fast overrange rule and the 1.36 ns co-simulation delay; the cause of the rise was not looked into. How the windows, steps and tolerances were chosen is in the note CI budget.
 
 ## Blocks
 
