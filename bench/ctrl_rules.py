@@ -1,5 +1,4 @@
 """Runs the controller's self-checking Icarus bench and prints its failures."""
-import os
 import pathlib
 import re
 import shutil
@@ -7,6 +6,10 @@ import subprocess
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "bench"))
+
+import command  # noqa: E402
+
 SUMMARY = re.compile(r"^(\d+) passed, (\d+) failed$")
 
 
@@ -50,15 +53,7 @@ def run(folder):
 
 
 def main():
-    folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
-    try:
-        figures = run(folder)
-    except (BenchError, subprocess.TimeoutExpired) as error:
-        print(f"controller bench failed to run: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value}")
-    return 0
+    return command.serve(run, (BenchError, subprocess.TimeoutExpired), "controller bench")
 
 
 if __name__ == "__main__":

@@ -1,7 +1,6 @@
 """Replays event trains of the converter model into rtl/ctrl.sv under Icarus and compares what the
 controller does with the model's rules; then runs the reset test."""
 import math
-import os
 import pathlib
 import re
 import shutil
@@ -10,7 +9,9 @@ import sys
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "bench"))
 
+import command  # noqa: E402
 from model import autorange  # noqa: E402
 from model.params import Params  # noqa: E402
 
@@ -260,15 +261,7 @@ def run(folder):
 
 
 def main():
-    folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", ".")).resolve()
-    try:
-        figures = run(folder)
-    except (BenchError, subprocess.TimeoutExpired, OSError, ValueError) as error:
-        print(f"logic bench failed to run: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value}")
-    return 0
+    return command.serve(run, (BenchError, subprocess.TimeoutExpired, OSError, ValueError), "logic bench")
 
 
 if __name__ == "__main__":

@@ -7,6 +7,9 @@ import subprocess
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "bench"))
+
+import command  # noqa: E402
 DESIGN = pathlib.Path("ihp-sg13g2") / "ctrl" / "base"
 OUTPUTS = ("ph", "rsel", "hold", "restore", "evt", "evt_range", "ovr")
 
@@ -160,23 +163,20 @@ def output_delay(work):
     return max(delays.values())
 
 
-def main():
-    folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", ".")).resolve()
+def run_flow(folder):
     work = folder / "flow"
-    try:
-        with open(folder / "flow.log", "w") as log:
-            run = subprocess.run(["bash", str(ROOT / "flow" / "run.sh"), str(work)],
-                                 stdout=log, stderr=subprocess.STDOUT, timeout=3600)
-        if run.returncode:
-            raise ReportError(f"the flow exited with {run.returncode} (flow.log)")
-        result = figures(work)
-        result["out_delay_ns"] = output_delay(work)
-    except (ReportError, subprocess.TimeoutExpired, OSError) as error:
-        print(f"flow bench failed: {error}", file=sys.stderr)
-        return 1
-    for name, value in result.items():
-        print(f"{name} = {value}")
-    return 0
+    with open(folder / "flow.log", "w") as log:
+        run = subprocess.run(["bash", str(ROOT / "flow" / "run.sh"), str(work)],
+                             stdout=log, stderr=subprocess.STDOUT, timeout=3600)
+    if run.returncode:
+        raise ReportError(f"the flow exited with {run.returncode} (flow.log)")
+    result = figures(work)
+    result["out_delay_ns"] = output_delay(work)
+    return result
+
+
+def main():
+    return command.serve(run_flow, (ReportError, subprocess.TimeoutExpired, OSError), "flow bench")
 
 
 if __name__ == "__main__":
