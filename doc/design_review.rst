@@ -146,7 +146,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - At 20 uA in range 2 the converter still converts, so the EV-high rule never fires and OVR is never set.
      - minor
      - OVR also set by two range-2 periods in a row of at most 3 clocks, and cleared by two longer ones or a range change (document Controller, section Overrange).
-     - ``ovr`` bench: ovr_seen = 1 at 20 uA and overrange_recovery 7.19% at tt (dev run, extracted core1). Controller testbench cases, and the ``logic`` bench (row logic_bench).
+     - ``ovr`` bench: ovr_seen = 1 at 20 uA and overrange_recovery 7.21 to 18.43% at the four corners (clean-clone CI of commit 899e29a, extracted core1). Controller testbench cases, and the ``logic`` bench (row logic_bench).
    * - R28
      - With FORCE low and the clock running, the first cut cycles between the ranges after a down-switch, because IIN sits at 1.27 V in range 2 and closing T1 dumps the sensor's surplus charge onto C1.
      - serious
