@@ -147,7 +147,7 @@ The controller counts clocks at the rising edge of CLK (250 ns). It takes in an 
 
    * - Rule
      - Condition
-     - Input current
+     - Input current at 100 fC per event
      - Action
    * - up
      - range 1, four complete periods totalling at most 20 clocks (5 us)
@@ -166,12 +166,12 @@ The controller counts clocks at the rising edge of CLK (250 ns). It takes in an 
      - above about 13 uA (from 11.4 uA with some periods)
      - OVR = 1 on the edge that takes in the second
 
-The thresholds give a hysteresis of (80 nA - 64 nA) / 80 nA = 20% of the up-switch current. Periods that begin at reset, at a range change or while the range is forced are never counted.
+The thresholds give a hysteresis of (80 nA - 64 nA) / 80 nA = 20% of the up-switch current. The rules count clocks, so the currents in the table move in proportion to the charge per event, which follows the MIM capacitor corner: the events lay 10.77%, 10.76% and 10.56% away from their nominal charge at ss_hot, ss_cold and ff_hot (row function_corners), and the switch currents move by about as much. The hysteresis, a ratio of the two switch currents, does not. Periods that begin at reset, at a range change or while the range is forced are never counted.
 
 Range-change losses
 ~~~~~~~~~~~~~~~~~~~
 
-A range change falls inside a period. OUT moves to the start level of the new range, and the charge already integrated leaves with the old capacitor. At an up-switch that is at most 100 fC, 1% of a range-2 event. At a down-switch it is at most one range-2 event (1 pC on C2, 10 pC at the input). The sensor and the range-1 replica source of cg exchange places at CGIN at every change, which moves IIN for a few tens of microseconds (rows range_change_iin and range_change_first_period).
+A range change falls inside a period. OUT moves to the start level of the new range, and the charge already integrated leaves with the old capacitor. At an up-switch that is at most 100 fC, 1% of a range-2 event. At a down-switch it is at most one range-2 event (1 pC on C2, 10 pC at the input). The sensor and the range-1 replica source of cg exchange places at CGIN at every change, which moves IIN for a few tens of microseconds (rows range_change_iin and range_change_first_period). An up-switch that comes after power-up before the cg loop and the mirror are awake moves IIN by some hundreds of millivolts at every corner, not only at ss_cold, and the 10 pF sensor then gives up a few picocoulombs, a large part of a range-2 event. Reset and power-on hold gives the reset time that avoids it.
 
 Event reporting
 ~~~~~~~~~~~~~~~
@@ -183,10 +183,14 @@ Reset and power-on hold
 
 RST_N low parks IIN at VREFL, holds the selected capacitor at its start levels, clears PH, the event count and the queue, and sets range 1. EVT, RANGE, OVR and RESTORE are known as soon as RST_N is low, with or without the clock, and the clock domain leaves reset on the second rising edge after RST_N rises. The power-on hold (cell ``por``, on VDDA) keeps drv in reset while VDDD is absent, whatever the level shifters show, and releases it once VDDD passes 0.47 to 0.67 V depending on the corner (DC sweep of its sense pair in plain ngspice, power-on hold document). VDDA can therefore come up long before VDDD. The power-on hold is described in its own document.
 
+The power-on hold senses VDDD alone and does not wait for the analog blocks. Hold RST_N low after VDDA is up until the cg loop and the mirror are awake: at least 42 us after VDDA reaches 90% of its level. The mirror woke 20.6 to 41.9 us after that point, the latest at ss_cold, and the cg loop settled in 9.8 to 22.2 us (startup testbench at the four corners, schematic, regulated common gate document). In reset the converter sits in range 1 with the replica source and the wake-up helper of cg running, so an up-switch after that time meets both awake.
+
+RST_N must also rise only after VREFH and VREFL have settled. A release against references still moving can leave EV high with OUT past its threshold. Only the overrange rule clears such an EV, by a restore, or by an up-switch in range 1 with FORCE low, and the rule runs on the clock: with the clock stopped no event comes and IIN drifts away from VREFL.
+
 FORCE and FRANGE
 ~~~~~~~~~~~~~~~~
 
-With FORCE high the range equals FRANGE through gates alone, neither range rule acts, and the clock may stop. Every transistor testbench runs this way. FORCE must fall while the clock runs and at least three clocks after FRANGE last changed, so that the range register already holds the forced range.
+With FORCE high the range equals FRANGE through gates alone, neither range rule acts, and the clock may stop. Every transistor testbench runs this way. With the clock stopped the overrange rule does not run either, so nothing clears an EV left high, for example by a release before the references settled (Reset and power-on hold). FORCE must fall while the clock runs and at least three clocks after FRANGE last changed, so that the range register already holds the forced range.
 
 Overrange
 ~~~~~~~~~
@@ -200,7 +204,7 @@ Above about 13 uA the converter still converts in range 2 and EV clears after ea
 Specification
 -------------
 
-Every row of the specification and every row the project adds is listed below with its limit and its figure per corner. The corners are tt (3.3 V, 27 C), ss_hot (3.0 V, 105 C), ss_cold (3.0 V, -40 C) and ff_hot (3.6 V, 105 C), with the passives and VDDD following the process. A figure in parentheses was printed but not judged at that corner.
+Every row of the specification and every row the project adds is listed below with its limit and its figure per corner. The corners are tt (3.3 V, 27 C), ss_hot (3.0 V, 105 C), ss_cold (3.0 V, -40 C) and ff_hot (3.6 V, 105 C), with the passives and VDDD following the process. The figures hold for a sensor of 10 pF with 100 GOhm to VREFL, the sensor of every transistor testbench, and for no other. The second pole of the cg loop sits at CGIN, where the sensor capacitance meets MCG, so a larger sensor moves it down: a 100 pF sensor fails the 60 degrees of phase margin of the cg loop (row loop_stability). A figure in parentheses was printed but not judged at that corner.
 
 The figures come from one run of ``.ci/run`` on a clean clone with an empty HOME on 2026-12-24, commit 899e29a (``signoff run signoff/orcif.toml`` and ``signoff run signoff/core1.toml``). In that run every transistor testbench simulates core1 from its capacitance-only extraction and every other analog block from its schematic, which the Source column calls "extracted core1"; the disc testbench runs the discriminator alone from its schematic. The controller ran as its RTL under Icarus inside ngspice, with the 1.36 ns output delay of the routed controller. The model rows run the Python model on parameters that the model and hyst testbenches extract from their own transistor runs at each corner. The hysteresis figure is given as the narrowest and widest band over four clock phases, both judged.
 
@@ -441,7 +445,7 @@ The figures come from one run of ``.ci/run`` on a clean clone with an empty HOME
      - RTL, Icarus
      - met
 
-The verdict of that run was SIGNOFF OPEN, not a sign-off: the two range-change rows failed and both are on the pending list (``signoff/pending``) with their reasons. Every other row was met, and each of the three planted faults (the bias start-up gate, the mirror's fifth output unit and the controller's up rule) was caught. ``signoff run signoff/core1.toml`` gave SIGNOFF PASS. The charge errors of about 10% at ss_hot, ss_cold and ff_hot follow the MIM capacitor corners, which move C1 and C2 together and so leave the gain ratio alone. The range-change rows miss because the range-1 replica source of cg follows the bias current rather than the input at the hot corners, and at ss_cold a reset released before the mirror is awake lets the up-switch meet a sleeping mirror (regulated common gate document).
+The verdict of that run was SIGNOFF OPEN, not a sign-off: the two range-change rows failed and both are on the pending list (``signoff/pending``) with their reasons. Every other row was met, and each of the three planted faults (the bias start-up gate, the mirror's fifth output unit and the controller's up rule) was caught. ``signoff run signoff/core1.toml`` gave SIGNOFF PASS. The charge errors of about 10% at ss_hot, ss_cold and ff_hot follow the MIM capacitor corners, which move C1 and C2 together and so leave the gain ratio alone. The range-change rows miss because the range-1 replica source of cg follows the bias current rather than the input at the hot corners, and at ss_cold the up-switch of the frange testbench, 17 us after the supply ramp, comes before the cg loop (22.2 us) and the mirror (41.9 us) are awake (Range-change losses, and Reset and power-on hold).
 
 The regulated common gate crosses over at 6.90, 5.34, 6.78 and 7.12 kHz at 64 nA (tt, ss_hot, ss_cold, ff_hot, loop testbench of the same run), within the 10 kHz that its design allows there, and at 163 to 250 kHz at 10 uA with 77.8 to 82.5 degrees of margin. After a swap, S is back within 1 mV of its level before the swap in 188 to 287 ns at 100 nA in range 1 and 66 to 174 ns at 10 uA in range 2, within the 300 ns of the swap-disturbance budget (swapwave testbench at the four corners, outside CI, note Swap recovery and the T1 resistance).
 
