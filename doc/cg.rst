@@ -1,7 +1,7 @@
 Regulated common gate
 =====================
 
-In range 2 the sensor current passes through T2 into the regulated common gate (cg) and from there into the 10:1 mirror. The cg holds its source node CGIN at VREFL from 64 nA to 10 uA. A range change moves CGIN, and with it IIN, and the loop returns it to VREFL; the size of that excursion is the project's row range_change_iin (Limitations below). In range 1 a switched replica source feeds CGIN in place of the sensor, so the same loop keeps running and the mirror stays at its operating point near the up-switch current.
+In range 2 the sensor current passes through T2 into the regulated common gate (cg) and from there into the 10:1 mirror. The cg holds its source node CGIN at VREFL from 64 nA to 10 uA. A range change moves CGIN, and with it IIN, and the loop returns CGIN to VREFL; the size of that excursion is the project's row range_change_iin (Limitations below). In range 1 a switched replica source feeds CGIN in place of the sensor, so the same loop keeps running and the mirror stays at its operating point near the up-switch current.
 
 The common-gate device MCG is a PMOS in its own n-well tied to CGIN. Its gate is driven by an auxiliary amplifier that compares CGIN with VREFL, and a cap_cmim capacitor on the gate sets the loop crossover. The drain of MCG is the mirror input.
 

@@ -147,7 +147,7 @@ The controller counts clocks at the rising edge of CLK (250 ns). It takes in an 
 
    * - Rule
      - Condition
-     - Input current at 100 fC per event
+     - Input current at nominal charge per event
      - Action
    * - up
      - range 1, four complete periods totalling at most 20 clocks (5 us)
@@ -166,12 +166,12 @@ The controller counts clocks at the rising edge of CLK (250 ns). It takes in an 
      - above about 13 uA (from 11.4 uA with some periods)
      - OVR = 1 on the edge that takes in the second
 
-The thresholds give a hysteresis of (80 nA - 64 nA) / 80 nA = 20% of the up-switch current. The rules count clocks, so the currents in the table move in proportion to the charge per event, which follows the MIM capacitor corner: the events lay 10.77%, 10.76% and 10.56% away from their nominal charge at ss_hot, ss_cold and ff_hot (row function_corners), and the switch currents move by about as much. The hysteresis, a ratio of the two switch currents, does not. Periods that begin at reset, at a range change or while the range is forced are never counted.
+The thresholds give a hysteresis of (80 nA - 64 nA) / 80 nA = 20% of the up-switch current. The currents in the table hold at the nominal charge per event, 100 fC in range 1 and 10 pC at IIN in range 2. The rules count clocks, so the currents move in proportion to the charge per event, which follows the MIM capacitor corner: the events lay 10.77%, 10.76% and 10.56% away from their nominal charge at ss_hot, ss_cold and ff_hot (row function_corners), and the switch currents move with them. The hysteresis, a ratio of the two switch currents, does not. Periods that begin at reset, at a range change or while the range is forced are never counted.
 
 Range-change losses
 ~~~~~~~~~~~~~~~~~~~
 
-A range change falls inside a period. OUT moves to the start level of the new range, and the charge already integrated leaves with the old capacitor. At an up-switch that is at most 100 fC, 1% of a range-2 event. At a down-switch it is at most one range-2 event (1 pC on C2, 10 pC at the input). The sensor and the range-1 replica source of cg exchange places at CGIN at every change, which moves IIN for a few tens of microseconds (rows range_change_iin and range_change_first_period). An up-switch that comes after power-up before the cg loop and the mirror are awake moves IIN by some hundreds of millivolts at every corner, not only at ss_cold, and the 10 pF sensor then gives up a few picocoulombs, a large part of a range-2 event. Reset and power-on hold gives the reset time that avoids it.
+A range change falls inside a period. OUT moves to the start level of the new range, and the charge already integrated leaves with the old capacitor. At an up-switch that is at most 100 fC, 1% of a range-2 event. At a down-switch it is at most one range-2 event (1 pC on C2, 10 pC at the input). The sensor and the range-1 replica source of cg exchange places at CGIN at every change, which moves IIN for a few tens of microseconds (rows range_change_iin and range_change_first_period). An up-switch that comes after power-up before the cg loop has settled moves IIN by some hundreds of millivolts at every corner, not only at ss_cold, and the 10 pF sensor then gives up a few picocoulombs, a large part of a range-2 event; the frange testbench at ss_cold, whose up-switch comes 17.5 us after VDDA reaches 90%, before the 22.2 us that the cg loop needs there, read 302.1 mV (row range_change_iin). An up-switch after the cg loop has settled but before the mirror is awake disturbs the first range-2 period: at tt the frange up-switch comes before the mirror's 28.6 us, and the row range_change_first_period read 8.17%. Figures from the clean-clone CI run of commit 899e29a (extracted core1) and, for the settling times, the startup testbench (schematic, regulated common gate document). Reset and power-on hold gives the reset time that avoids both.
 
 Event reporting
 ~~~~~~~~~~~~~~~
@@ -204,7 +204,7 @@ Above about 13 uA the converter still converts in range 2 and EV clears after ea
 Specification
 -------------
 
-Every row of the specification and every row the project adds is listed below with its limit and its figure per corner. The corners are tt (3.3 V, 27 C), ss_hot (3.0 V, 105 C), ss_cold (3.0 V, -40 C) and ff_hot (3.6 V, 105 C), with the passives and VDDD following the process. The figures hold for a sensor of 10 pF with 100 GOhm to VREFL, the sensor of every transistor testbench, and for no other. The second pole of the cg loop sits at CGIN, where the sensor capacitance meets MCG, so a larger sensor moves it down: a 100 pF sensor fails the 60 degrees of phase margin of the cg loop (row loop_stability). A figure in parentheses was printed but not judged at that corner.
+Every row of the specification and every row the project adds is listed below with its limit and its figure per corner. The corners are tt (3.3 V, 27 C), ss_hot (3.0 V, 105 C), ss_cold (3.0 V, -40 C) and ff_hot (3.6 V, 105 C), with the passives and VDDD following the process. The figures hold for a sensor of 10 pF with 100 GOhm to VREFL, the sensor of every transistor testbench, and for no other. The second pole of the cg loop sits at CGIN, where the sensor capacitance meets MCG, so a larger sensor moves it down. A 100 pF sensor puts it ten times lower, near 1.8 kHz at 64 nA and 105 C against a crossover of 5 to 7 kHz, and the cg loop then fails the 60 degrees of phase margin of row loop_stability. No project testbench runs a sensor other than 10 pF. A figure in parentheses was printed but not judged at that corner.
 
 The figures come from one run of ``.ci/run`` on a clean clone with an empty HOME on 2026-12-24, commit 899e29a (``signoff run signoff/orcif.toml`` and ``signoff run signoff/core1.toml``). In that run every transistor testbench simulates core1 from its capacitance-only extraction and every other analog block from its schematic, which the Source column calls "extracted core1"; the disc testbench runs the discriminator alone from its schematic. The controller ran as its RTL under Icarus inside ngspice, with the 1.36 ns output delay of the routed controller. The model rows run the Python model on parameters that the model and hyst testbenches extract from their own transistor runs at each corner. The hysteresis figure is given as the narrowest and widest band over four clock phases, both judged.
 
@@ -445,7 +445,7 @@ The figures come from one run of ``.ci/run`` on a clean clone with an empty HOME
      - RTL, Icarus
      - met
 
-The verdict of that run was SIGNOFF OPEN, not a sign-off: the two range-change rows failed and both are on the pending list (``signoff/pending``) with their reasons. Every other row was met, and each of the three planted faults (the bias start-up gate, the mirror's fifth output unit and the controller's up rule) was caught. ``signoff run signoff/core1.toml`` gave SIGNOFF PASS. The charge errors of about 10% at ss_hot, ss_cold and ff_hot follow the MIM capacitor corners, which move C1 and C2 together and so leave the gain ratio alone. The range-change rows miss because the range-1 replica source of cg follows the bias current rather than the input at the hot corners, and at ss_cold the up-switch of the frange testbench, 17 us after the supply ramp, comes before the cg loop (22.2 us) and the mirror (41.9 us) are awake (Range-change losses, and Reset and power-on hold).
+The verdict of that run was SIGNOFF OPEN, not a sign-off: the two range-change rows failed and both are on the pending list (``signoff/pending``) with their reasons. Every other row was met, and each of the three planted faults (the bias start-up gate, the mirror's fifth output unit and the controller's up rule) was caught. ``signoff run signoff/core1.toml`` gave SIGNOFF PASS. The charge errors of about 10% at ss_hot, ss_cold and ff_hot follow the MIM capacitor corners, which move C1 and C2 together and so leave the gain ratio alone. The range-change rows miss because the range-1 replica source of cg follows the bias current rather than the input at the hot corners, and at ss_cold the up-switch of the frange testbench, 17.5 us after VDDA reaches 90%, comes before the cg loop (22.2 us) and the mirror (41.9 us) are awake (Range-change losses, and Reset and power-on hold).
 
 The regulated common gate crosses over at 6.90, 5.34, 6.78 and 7.12 kHz at 64 nA (tt, ss_hot, ss_cold, ff_hot, loop testbench of the same run), within the 10 kHz that its design allows there, and at 163 to 250 kHz at 10 uA with 77.8 to 82.5 degrees of margin. After a swap, S is back within 1 mV of its level before the swap in 188 to 287 ns at 100 nA in range 1 and 66 to 174 ns at 10 uA in range 2, within the 300 ns of the swap-disturbance budget (swapwave testbench at the four corners, outside CI, note Swap recovery and the T1 resistance).
 

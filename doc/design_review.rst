@@ -168,7 +168,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - Every ramp window of lin, the reference included, opens at least 3 us after the release (note Range-1 ramp reference read while S settles).
      - ``lin`` bench at every corner (row nonlinearity), and the known-answer test of the ramp reader with a settling transient in ``tests/test_posts_lin.py``.
    * - R32
-     - After power-up, an up-switch before the cg loop and mirror are awake moves IIN by hundreds of millivolts at every corner.
+     - An up-switch soon after power-up, before the cg loop and mirror wake, moves IIN by hundreds of millivolts.
      - serious
-     - Datasheet: hold RST_N low 42 us after VDDA reaches 90%.
-     - ``startup`` bench (mirror_wake_us).
+     - Datasheet: RST_N low 42 us after VDDA reaches 90%.
+     - ``startup`` bench prints mirror_wake_us, unjudged; no bench tests the case.
